@@ -26,9 +26,33 @@ proc dolay::recipe::width {value} {
     set width $value
 }
 
-proc dolay::recipe::pin {name layer x1 y1 x2 y2} {
+# Signal pin as a li1 strip on an x track
+proc dolay::recipe::pin {name x y1 y2 {width ""}} {
     variable pins
-    dict lappend pins $name [list $layer $x1 $y1 $x2 $y2]
+    set box [dolay::wire::strip $name $x $y1 $y2 $width]
+    dolay::wire::rect locali {*}$box
+    dict lappend pins $name [list locali {*}$box]
+}
+
+# met1 rail, narrowed beside the access points of the pins drawn so far
+proc dolay::recipe::rail {x1 x2 y1 y2} {
+    variable pins
+    set strips {}
+    dict for {name shapes} $pins {
+        foreach shape $shapes { lappend strips [lrange $shape 1 end] }
+    }
+    foreach box [dolay::wire::rail_pieces $x1 $x2 $y1 $y2 [dolay::wire::points $strips]] {
+        dolay::wire::rect metal1 {*}$box
+    }
+}
+
+# First x track at or right of x
+proc dolay::recipe::track {x} {
+    set um dolay::row::um
+    set first [$um $dolay::wire::track_x]
+    set pitch [$um $dolay::wire::pitch_x]
+    set k [expr {max(0, int(ceil(double([$um $x] - $first) / $pitch)))}]
+    return [expr {($first + $k * $pitch) / 200.0}]
 }
 
 proc dolay::recipe::mos     {args} { dolay::place::mos {*}$args }

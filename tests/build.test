@@ -87,6 +87,15 @@ test build-nocdl-1 {recipe without schematic fails and leaves no view} -setup {
     list $status [string match {*cell nocdl_1 has no schematic*} $output] [views $out/nocdl nocdl_1]
 } -result {1 1 {}}
 
+test build-offgrid-1 {pin off its x track fails and leaves no view} -setup {
+    file delete -force $out/offgrid
+    stale $out/offgrid offgrid_1
+} -body {
+    lassign [magic_build offgrid_1 DOLAY_CELLS_DIR $cases DOLAY_OUT $out/offgrid] status output
+    list $status [string match {*offgrid_1.tcl line 7: pin A at x 0.235 um is off the x tracks*} $output] \
+        [views $out/offgrid offgrid_1]
+} -result {1 1 {}}
+
 test build-kit-1 {wrong kit name fails} -setup {
     file delete -force $out/kit
 } -body {

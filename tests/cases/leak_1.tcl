@@ -7,7 +7,5 @@ if {[info exists vp] || [info exists x]} {
 }
 width 2.76
 mos MN1 nfet 0.42 0.15 1.0 0.485
-rect locali 0.40 1.00 0.57 1.33
-rect locali 1.40 1.00 1.57 1.33
-pin A locali 0.40 1.00 0.57 1.33
-pin X locali 1.40 1.00 1.57 1.33
+pin A 0.23 0.765 1.955
+pin X 2.07 0.765 1.955
