@@ -147,6 +147,7 @@ proc dolay::draw {cell recipe cdl out} {
     row::draw $recipe::width
     views::pins $ports $recipe::pins
     views::write $cell $out
+    views::check_lef $cell [file join $out lef $cell.lef] $ports
 }
 
 # Output and status of signoff's drawn checks, as signoff gives them. signoff

@@ -72,3 +72,48 @@ proc dolay::views::write {cell out} {
     cd $here
     if {$status} { error $message }
 }
+
+# Magic's LEF writer leaves out a port whose label lies on no paint of its
+# layer and raises no error, so the written LEF is read back and its pins
+# are matched with the ports of the schematic.
+proc dolay::views::check_lef {cell path ports} {
+    if {![file readable $path]} {
+        error "LEF $path was not written"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set macro 0
+    set pins {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*MACRO\s+(\S+)\s*$} $line -> name]} {
+            if {$name ne $cell} {
+                error "LEF [file tail $path] holds MACRO $name where $cell belongs"
+            }
+            set macro 1
+        }
+        if {[regexp {^\s*PIN\s+(\S+)\s*$} $line -> name]} {
+            lappend pins $name
+        }
+    }
+    if {!$macro} {
+        error "LEF [file tail $path] holds no MACRO $cell"
+    }
+
+    set missing {}
+    foreach {name direction} $ports {
+        if {$name ni $pins} { lappend missing $name }
+    }
+    if {[llength $missing] == 1} {
+        error "LEF [file tail $path] has no PIN for schematic port $missing"
+    } elseif {[llength $missing]} {
+        error "LEF [file tail $path] has no PIN for schematic ports [join $missing {, }]"
+    }
+    foreach name $pins {
+        if {![dict exists $ports $name]} {
+            error "LEF [file tail $path] has PIN $name, which is no port of the schematic"
+        }
+    }
+    return $pins
+}

@@ -11,6 +11,7 @@ package require tcltest
 namespace import ::tcltest::*
 namespace eval dolay {}
 source [file join $root tcl row.tcl]
+source [file join $root tcl views.tcl]
 
 # Magic in batch on one script, with extra environment variables for the run.
 proc magic_run {script args} {
@@ -103,6 +104,68 @@ test build-kit-1 {wrong kit name fails} -setup {
     list $status [string match {*kit 'nokit' is not supported; dolay draws on sky130A*} $output] \
         [views $out/kit dlcs1_1]
 } -result {1 1 {}}
+
+#-----------------------------------------------------------------------------
+# Ports missing from the LEF
+#-----------------------------------------------------------------------------
+
+test build-bare-1 {pin label on no li1 fails with the port named} -setup {
+    file delete -force $out/bare
+    stale $out/bare bare_1
+} -body {
+    lassign [magic_build bare_1 DOLAY_CELLS_DIR $cases DOLAY_OUT $out/bare] status output
+    list $status [regexp -line {build of bare_1 failed: LEF bare_1\.lef has no PIN for schematic port A$} \
+                      $output] [views $out/bare bare_1]
+} -result {1 1 {}}
+
+proc lef_file {path macro pins} {
+    set handle [open $path w]
+    puts $handle "VERSION 5.7 ;\nMACRO $macro\n  CLASS CORE ;"
+    foreach pin $pins {
+        puts $handle "  PIN $pin\n    DIRECTION INOUT ;\n  END $pin"
+    }
+    puts $handle "END $macro\nEND LIBRARY"
+    close $handle
+}
+
+set ports {A input VGND inout VNB inout VPB inout VPWR inout X output}
+file mkdir $out/lef
+
+test build-lef-1 {LEF holding every port passes} -setup {
+    lef_file $out/lef/full.lef full {A VGND VNB VPB VPWR X}
+} -body {
+    dolay::views::check_lef full $out/lef/full.lef $ports
+} -result {A VGND VNB VPB VPWR X}
+
+test build-lef-2 {LEF without a supply port fails with the port named} -setup {
+    lef_file $out/lef/nobody.lef nobody {A VGND VPB VPWR X}
+} -body {
+    dolay::views::check_lef nobody $out/lef/nobody.lef $ports
+} -returnCodes error -result {LEF nobody.lef has no PIN for schematic port VNB}
+
+test build-lef-3 {LEF without two ports names both} -setup {
+    lef_file $out/lef/two.lef two {VGND VNB VPB VPWR}
+} -body {
+    dolay::views::check_lef two $out/lef/two.lef $ports
+} -returnCodes error -result {LEF two.lef has no PIN for schematic ports A, X}
+
+test build-lef-4 {LEF pin that is no port of the schematic fails} -setup {
+    lef_file $out/lef/extra.lef extra {A B VGND VNB VPB VPWR X}
+} -body {
+    dolay::views::check_lef extra $out/lef/extra.lef $ports
+} -returnCodes error -result {LEF extra.lef has PIN B, which is no port of the schematic}
+
+test build-lef-5 {LEF of another macro fails} -setup {
+    lef_file $out/lef/other.lef someone {A VGND VNB VPB VPWR X}
+} -body {
+    dolay::views::check_lef other $out/lef/other.lef $ports
+} -returnCodes error -result {LEF other.lef holds MACRO someone where other belongs}
+
+test build-lef-6 {LEF that was not written fails} -setup {
+    file delete -force $out/lef/absent.lef
+} -body {
+    dolay::views::check_lef absent $out/lef/absent.lef $ports
+} -returnCodes error -match glob -result {LEF */absent.lef was not written}
 
 #-----------------------------------------------------------------------------
 # Drawn cells
