@@ -106,6 +106,37 @@ test build-kit-1 {wrong kit name fails} -setup {
 } -result {1 1 {}}
 
 #-----------------------------------------------------------------------------
+# Device sizes that gencell changes
+#-----------------------------------------------------------------------------
+
+# Case, recipe line and the part of the message that follows the line
+foreach {name cell line message} {
+    narrow-1 narrow_1 6 {device MN1 (sky130_fd_pr__nfet_01v8): gencell changed w from 0.17 to 0.42 um (minimum 0.42 um)}
+    narrow-2 narrow_2 6 {device MP1 (sky130_fd_pr__pfet_01v8_hvt): gencell changed w from 0.30 to 0.42 um (minimum 0.42 um)}
+    short-1  short_1  6 {device MN1 (sky130_fd_pr__nfet_01v8): gencell changed l from 0.10 to 0.15 um (minimum 0.15 um)}
+    odd-1    odd_1    6 {device MN1 (sky130_fd_pr__nfet_01v8): gencell drew w 0.43 um where 0.425 um was asked}
+    twin-1   twin_1   7 {device MN1 is placed twice}
+} {
+    test build-$name "$cell fails on its device and leaves no view" -setup {
+        file delete -force $out/$name
+        stale $out/$name $cell
+    } -body {
+        lassign [magic_build $cell DOLAY_CELLS_DIR $cases DOLAY_OUT $out/$name] status output
+        list $status [string match "*$cell.tcl line $line: $message*" $output] [views $out/$name $cell]
+    } -result {1 1 {}}
+}
+
+test build-edge-1 {minimum width and length build every view with every pin} -setup {
+    file delete -force $out/edge
+    stale $out/edge edge_1
+} -body {
+    lassign [magic_build edge_1 DOLAY_CELLS_DIR $cases DOLAY_OUT $out/edge] status output
+    set ports [dolay::views::ports [file join $cases edge_1.cdl] edge_1]
+    list $status [llength [views $out/edge edge_1]] \
+        [lsort [dolay::views::check_lef edge_1 $out/edge/lef/edge_1.lef $ports]]
+} -result {0 3 {A VGND VNB VPB VPWR X}}
+
+#-----------------------------------------------------------------------------
 # Ports missing from the LEF
 #-----------------------------------------------------------------------------
 

@@ -1,0 +1,5 @@
+* narrow_1.cdl: nfet under the minimum width
+.SUBCKT narrow_1 A VGND VNB VPB VPWR X
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I X:O
+MMN1 X A VGND VNB nfet_01v8 m=1 w=0.17 l=0.15
+.ENDS narrow_1

@@ -1,0 +1,5 @@
+* odd_1.cdl: nfet width that gencell rounds when it draws
+.SUBCKT odd_1 A VGND VNB VPB VPWR X
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I X:O
+MMN1 X A VGND VNB nfet_01v8 m=1 w=0.425 l=0.15
+.ENDS odd_1

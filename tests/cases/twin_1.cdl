@@ -1,0 +1,6 @@
+* twin_1.cdl: two devices, drawn under one name
+.SUBCKT twin_1 A VGND VNB VPB VPWR X
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I X:O
+MMN1 X A VGND VNB nfet_01v8 m=1 w=0.42 l=0.15
+MMN2 X A VGND VNB nfet_01v8 m=1 w=0.55 l=0.15
+.ENDS twin_1
