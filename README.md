@@ -19,6 +19,11 @@ sign-off and print the open items:
 `.ci/run` installs what it uses and calls `make test`. `make views` copies the freshly
 built LEF files into the committed `lef/`.
 
+A build fails and removes the views of its cell when gencell draws a device other than
+the recipe asks, or when the LEF just written lacks a port of the schematic. gencell
+raises a width or length under the minimum to the minimum with no more than a printed
+warning, and it draws widths and lengths on a 10 nm grid, so W 0.425 um is refused too.
+
 ## 2. Tools
 
 The project needs Magic 8.3, ngspice 45, GNU make, tclsh with tcllib, the sky130A kit
