@@ -252,5 +252,25 @@ test pins-compare-3 {every case LEF that pin_access accepts, N and FS} -body {
     }]]
 } -result {}
 
+#-----------------------------------------------------------------------------
+# Specification row
+#-----------------------------------------------------------------------------
+
+# signoff voids this bench's figure because it reads no netlist, so the row's
+# minimum is held here (signoff/pending, dolay:spec:pin_access).
+test pins-spec-1 {the drawn cells meet the pin_access row} -body {
+    set handle [open [file join $root signoff dolay.limits.toml]]
+    set limits [read $handle]
+    close $handle
+    set row [lindex [regexp -inline {name = "pin_access"[^\[]*} $limits] 0]
+    if {![regexp -line {^min = (\d+)$} $row -> least]} {
+        error "dolay.limits.toml has no minimum for pin_access"
+    }
+    if {![regexp -line {^min_access_points = (\d+)$} [lindex $drawn 1] -> figure]} {
+        error "the bench printed no figure"
+    }
+    list $figure [expr {$figure >= $least}]
+} -match glob -result {* 1}
+
 file delete -force $scratch
 cleanupTests
