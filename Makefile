@@ -2,9 +2,11 @@
 # Makefile: cells, views and tests of dolay
 #-----------------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
-MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS    := $(basename $(notdir $(wildcard cells/*.tcl)))
+PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS     := $(basename $(notdir $(wildcard cells/*.tcl)))
 
 .PHONY: all cells views test clean
 

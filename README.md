@@ -19,12 +19,25 @@ sign-off and print the open items:
 `.ci/run` installs what it uses and calls `make test`. `make views` copies the freshly
 built LEF files into the committed `lef/`.
 
+The pin access bench places every drawn cell in an N and an FS row in OpenROAD, runs
+the detailed router's pin access on the committed LEF files and prints the on-grid
+access points of each signal pin and their fewest, `min_access_points`:
+
+    openroad -exit -no_init -threads 1 benches/pins.tcl
+
+It writes its report and the OpenROAD log to `$SIGNOFF_DIR`, or else to a new folder
+under `build/pins/`. A point is on the grid when it lies on an li1 x track and on a
+met1 y track of the sky130hd platform. signoff runs it as the bench `pins` but voids
+its figure, because the bench reads no netlist, so `tests/pins.test` holds the figure
+to the specification's `pin_access` row.
+
 ## 2. Tools
 
-The project needs Magic 8.3, ngspice 45, GNU make, tclsh with tcllib, the sky130A kit
-under `$PDK_ROOT` and the machine's `signoff` command. `signoff` is the project's
-sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that every failure stands in `signoff/pending` with its reason.
+The project needs Magic 8.3, ngspice 45, OpenROAD, GNU make, tclsh with tcllib, the
+sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` and the
+machine's `signoff` command. `signoff` is the project's sign-off. Only a run whose last
+line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in
+`signoff/pending` with its reason.
 
 In Magic, started with
 `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`,
