@@ -79,25 +79,27 @@ proc place_cells {cells} {
     set block [odb::dbBlock_create $chip pins]
 
     set masters {}
-    set site {}
-    set height 0
-    set x 920
-    set positions {}
     foreach cell $cells {
         set master [$db findMaster $cell]
         if {$master eq "NULL" || $master eq ""} {
             error "pins: LEF of $cell defines no macro $cell"
         }
-        set site [$master getSite]
-        set height [$master getHeight]
         lappend masters $master
-        lappend positions $x
-        set x [expr {$x + [$master getWidth] + 920}]
     }
-    set sites [expr {$x / 460}]
+    set site   [[lindex $masters 0] getSite]
+    set pitch  [$site getWidth]
+    set height [$site getHeight]
+
+    set x [expr {2 * $pitch}]
+    set positions {}
+    foreach master $masters {
+        lappend positions $x
+        set x [expr {$x + [$master getWidth] + 2 * $pitch}]
+    }
+    set sites [expr {$x / $pitch}]
     $block setDieArea [odb::new_Rect 0 0 $x [expr {2 * $height}]]
-    odb::dbRow_create $block row_n  $site 0 0       R0 HORIZONTAL $sites 460
-    odb::dbRow_create $block row_fs $site 0 $height MX HORIZONTAL $sites 460
+    odb::dbRow_create $block row_n  $site 0 0       R0 HORIZONTAL $sites $pitch
+    odb::dbRow_create $block row_fs $site 0 $height MX HORIZONTAL $sites $pitch
 
     foreach master $masters x $positions {
         foreach {orient y suffix} [list R0 0 n MX $height fs] {
@@ -185,12 +187,9 @@ proc write_report {file block} {
         if {$grid eq "NULL" || $grid eq ""} {
             error "pins: no $layer tracks"
         }
-        set patterns [expr {$axis eq "x" ? [$grid getNumGridPatternsX]
-                                           : [$grid getNumGridPatternsY]}]
-        for {set i 0} {$i < $patterns} {incr i} {
-            set pattern [expr {$axis eq "x" ? [$grid getGridPatternX $i]
-                                            : [$grid getGridPatternY $i]}]
-            lassign $pattern origin count step
+        set axis_name [string toupper $axis]
+        for {set i 0} {$i < [$grid getNumGridPatterns$axis_name]} {incr i} {
+            lassign [$grid getGridPattern$axis_name $i] origin count step
             puts $handle "track $axis $layer $origin $step $count"
         }
     }
