@@ -73,6 +73,7 @@ proc count_lef {file cell pin} {
     dolay::pins::grid_points [dolay::pins::read_lef $file] $cell $pin
 }
 
+# Case cells for OpenROAD, less the one that pin_access refuses
 set case_cells {}
 foreach lef [lsort [glob -directory $cases pins_*.lef]] {
     set cell [file rootname [file tail $lef]]
@@ -81,7 +82,7 @@ foreach lef [lsort [glob -directory $cases pins_*.lef]] {
     }
 }
 
-# Both OpenROAD runs start here and are read by the tests below
+# OpenROAD runs on the drawn cells and on the cases
 set drawn [bench $root real]
 set cased [bench [project cased [lmap cell $case_cells {
     file join $cases $cell.lef
@@ -237,13 +238,15 @@ proc unequal {rows} {
 test pins-compare-1 {pin A of dlcs1_1 in N, OpenROAD against the LEF} -body {
     set report [dolay::pins::read_report [lindex $drawn 2]]
     set macros [dolay::pins::read_lef [file join $root lef dlcs1_1.lef]]
-    set ours   [dolay::pins::hits $report dlcs1_1 N A]
+    set router [dolay::pins::hits $report dlcs1_1 N A]
     set lef    [dolay::pins::grid_points $macros dlcs1_1 A]
-    list [expr {$ours eq $lef}] [llength $ours] [llength $lef]
+    list [expr {$router eq $lef}] [llength $router] [llength $lef]
 } -match glob -result {1 * *}
 
 test pins-compare-2 {every pin of every drawn cell, N and FS} -body {
-    unequal [both [lindex $drawn 2] [glob -directory [file join $root lef] *.lef]]
+    unequal [both [lindex $drawn 2] [lmap recipe [glob -directory [file join $root cells] *.tcl] {
+        file join $root lef [file rootname [file tail $recipe]].lef
+    }]]
 } -result {}
 
 test pins-compare-3 {every case LEF that pin_access accepts, N and FS} -body {
