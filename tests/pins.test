@@ -170,6 +170,10 @@ test pins-met1-7 {met1 0.28 um away in x and 0.26 um above blocks both turns at 
     count_lef [file join $cases pins_met1_xy.lef] pins_met1_xy P
 } -result {{1150 1190} {1150 1530}}
 
+test pins-met1-8 {met1 corner 0.141 um from the via pad does not block} -body {
+    count_lef [file join $cases pins_met1_corner.lef] pins_met1_corner P
+} -result {{1150 1190} {1150 1530} {1150 1870}}
+
 test pins-lef-1 {polygon pins are refused} -body {
     set file [file join $scratch polygon.lef]
     set handle [open $file w]
