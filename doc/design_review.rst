@@ -44,8 +44,8 @@ not exist yet says so, and its item stands in ``signoff/pending``.
        into ``lef/``.
      - high
      - Views are built under ``build/`` only, and ``make views`` copies them.
-     - The fault ``stale_lef`` (``tests/faults/stale_lef.patch``) moves pin A in a copy of
-       the dlcs1_1 recipe, and ``rebuilt`` catches it.
+     - The fault ``stale_lef`` (``tests/faults/stale_lef.patch``) shortens pin A in a copy
+       of the dlcs1_1 recipe, and ``rebuilt`` catches it.
    * - 4
      - The ss model of pfet_01v8_hvt stops ngspice ("Pclm is not positive") at W 0.42 um
        for L 0.45 to 0.60 um, so every ss run of the PMOS-sourced cells aborts.
@@ -164,3 +164,63 @@ delay rows have a bench. The findings are listed below.
        capacitance that does not change with the code.
      - ``tests/delay.test`` (delay-mono-1 and delay-mono-2), kept as listed misses in
        ``tests/misses`` (plan:case:dlcs1_1_monotonic).
+
+4. Findings from the pin probe and the mutation draw
+===================================================
+
+An OpenROAD probe placed and routed dlcs1_1 among hd cells, and a random mutation
+draw changed the recipe and schematic of dlcs1_1 one fault at a time. The findings are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Case
+     - Fix
+     - Test or run
+   * - 1
+     - dlcs1_1 routed, but its pins had almost no on-grid access points. S0 to S3 were
+       pads one contact high between the met1 tracks at 1.53 and 1.87 um, X lay between
+       two x tracks, and only A had one point. Under the met1 virtual rails a strip
+       from y 1.105 to 1.955 um keeps only two of its three points, because the via's
+       met1 pad at 0.85 or 1.87 um comes within 0.14 um of the rail.
+     - Signal pins are li1 strips on the x tracks over at least three met1 tracks
+       (``pin`` in a recipe), and rails that cross a pin column are narrowed beside its
+       points (``rail``). dlcs1_1 grew from 19.78 to 21.62 um for the S3 and A columns
+       and the alignment of the source gates.
+     - ``tests/grid.test`` (the strip refused one grid step off its track and over two
+       tracks, the rail narrowed one grid step inside each clearance) and
+       ``tests/build.test`` (build-offgrid-1). ``benches/pins.tcl`` gives
+       ``min_access_points = 4`` on dlcs1_1, against 0 before. ``tests/pins.test``
+       holds the figure to the ``pin_access`` row, because signoff voids a bench that
+       reads no netlist (``signoff/pending``), and compares OpenROAD's points with a
+       count from the LEF geometry on every pin of dlcs1_1.
+   * - 2
+     - The router keeps a point that the rule above would block in x, because it turns
+       the via to L1M1_PR_R, whose met1 pad is 0.23 um wide in x.
+     - None needed in the cells, which keep the stricter rule. The LEF count follows the
+       router.
+     - ``tests/pins.test`` (pins-met1-3, a listed miss in ``tests/misses``, and
+       pins-met1-5).
+   * - 3
+     - A device width under 0.42 um (0.17 um on an nfet, 0.30 um on the PMOS switch) made
+       gencell print a warning, draw 0.42 um anyway and end the build with success. Only
+       LVS saw the fault, because the schematic disagreed.
+     - ``dolay::place::mos`` compares the parameters that gencell stores and the gate it
+       draws with the request, and the build fails on any difference.
+     - ``tests/build.test`` (build-narrow-1, build-narrow-2, build-short-1, build-odd-1,
+       build-twin-1 and build-edge-1).
+   * - 4
+     - With the poly contact under the label of pin A removed, Magic wrote a LEF without
+       PIN A and the build ended with success.
+     - The build reads back the LEF it has written and fails when a port of the
+       schematic is not a PIN of it.
+     - ``tests/build.test`` (build-bare-1, build-lef-1 to build-lef-6).
+   * - 5
+     - The S1 sources of dlcs1_1 drawn 1.26 um long instead of 2.40 um, in both recipe
+       and schematic, pass every check that exists. On the schematic at tt code 13
+       becomes 40% faster and code 12 falls below code 11.
+     - Not fixed. The committed Liberty, held by ``rebuilt``, is expected to catch it.
+     - None yet (``signoff/pending``, plan:case:dlcs1_1_short_s1).
