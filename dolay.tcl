@@ -46,15 +46,7 @@ proc dolay::recipe::rail {x1 x2 y1 y2} {
     }
 }
 
-# First x track at or right of x
-proc dolay::recipe::track {x} {
-    set um dolay::row::um
-    set first [$um $dolay::wire::track_x]
-    set pitch [$um $dolay::wire::pitch_x]
-    set k [expr {max(0, int(ceil(double([$um $x] - $first) / $pitch)))}]
-    return [expr {($first + $k * $pitch) / 200.0}]
-}
-
+proc dolay::recipe::track   {args} { dolay::wire::track {*}$args }
 proc dolay::recipe::mos     {args} { dolay::place::mos {*}$args }
 proc dolay::recipe::strip   {args} { dolay::place::strip {*}$args }
 proc dolay::recipe::rect    {args} { dolay::wire::rect {*}$args }

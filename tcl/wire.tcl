@@ -62,6 +62,15 @@ proc dolay::wire::number {name value} {
     return [dolay::row::um $value]
 }
 
+# First x track at or right of x
+proc dolay::wire::track {x} {
+    variable track_x
+    variable pitch_x
+    set um dolay::row::um
+    set k [expr {max(0, int(ceil(double([$um $x] - [$um $track_x]) / [$um $pitch_x])))}]
+    return [expr {([$um $track_x] + $k * [$um $pitch_x]) / 200.0}]
+}
+
 # met1 tracks whose via footprint lies wholly inside li1 from y1 to y2
 proc dolay::wire::covered {y1 y2} {
     variable track_y

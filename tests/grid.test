@@ -106,14 +106,11 @@ test grid-rail-9 {garbled rail fails} -body {
 } -returnCodes error -result {rail has 'top' where a number in um belongs}
 
 #-----------------------------------------------------------------------------
-# Recipe tracks
+# Tracks for placement
 #-----------------------------------------------------------------------------
 
-source [file join $root dolay.tcl]
-
 test grid-track-1 {track at or right of a place} -body {
-    list [dolay::recipe::track 0] [dolay::recipe::track 0.23] [dolay::recipe::track 0.235] \
-         [dolay::recipe::track 11.5] [dolay::recipe::track 11.73]
+    lmap x {0 0.23 0.235 11.5 11.73} { dolay::wire::track $x }
 } -result {0.23 0.23 0.69 11.73 11.73}
 
 cleanupTests
