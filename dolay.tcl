@@ -7,7 +7,7 @@ namespace eval dolay {
     variable kits {sky130A}
 }
 
-foreach part {row place wire views models} {
+foreach part {row place wire views sweep models} {
     source [file join $dolay::root tcl $part.tcl]
 }
 
