@@ -13,8 +13,11 @@ namespace eval dolay::models {
 
     # Smallest drain current (A)
     variable floor   1e-9
-    variable count   0
     variable runs
+}
+
+if {[info commands ::dolay::sweep::run] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] sweep.tcl]
 }
 
 #-----------------------------------------------------------------------------
@@ -121,43 +124,6 @@ proc dolay::models::netlist {cdl} {
 # ngspice runs
 #-----------------------------------------------------------------------------
 
-proc dolay::models::program {} {
-    foreach folder [split [expr {[info exists ::env(PATH)] ? $::env(PATH) : ""}] :] {
-        if {$folder eq ""} {
-            continue
-        }
-        set path [file join $folder ngspice]
-        if {[file isfile $path] && [file executable $path]} {
-            return $path
-        }
-    }
-    error "dolay: ngspice not found on PATH, so no model can be checked"
-}
-
-proc dolay::models::library {} {
-    set kit /opt/pdk
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        set kit $::env(PDK_ROOT)
-    }
-    set library [file join $kit sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $library]} {
-        error "dolay: model library $library not found"
-    }
-    return $library
-}
-
-proc dolay::models::folder {corner} {
-    variable root
-    variable count
-    while 1 {
-        set folder [file join $root build models $corner-[pid]-[incr count]]
-        if {![file exists $folder]} {
-            file mkdir $folder
-            return $folder
-        }
-    }
-}
-
 proc dolay::models::label {device} {
     lassign $device model w l
     return "$model W $w L $l"
@@ -210,7 +176,7 @@ proc dolay::models::deck {devices corner} {
     }
     return [join [list \
         $title \
-        ".lib [library] $corner" \
+        ".lib [dolay::sweep::library] $corner" \
         ".temp $temp" \
         "Vdd vdd 0 $vdd" \
         {*}$lines \
@@ -225,10 +191,11 @@ proc dolay::models::deck {devices corner} {
 # Launch ngspice on one deck in the background and return the run folder.
 proc dolay::models::start {devices corner} {
     variable runs
+    variable root
     set text [deck $devices $corner]
-    set program [program]
+    set program [dolay::sweep::program]
 
-    set folder [folder $corner]
+    set folder [dolay::sweep::folder [file join $root build models] $corner]
     set path [file join $folder check.spice]
     set file [open $path w]
     puts -nonewline $file $text
