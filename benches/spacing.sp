@@ -62,11 +62,16 @@ set limit  = 2.0
 
 * Results live in shell variables because destroy drops every vector.
 
-* Code sweep
+* Code sweep, or the code given by -D code=N
 * Delays are settled because each edge starts from the DC point.
 set best  = 0
 set error = 1e9
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 )
+if $?code
+  set best  = $code
+  set codes = ( )
+end
+foreach code $codes
   let b0 = 1.8 * ($code % 2)
   let b1 = 1.8 * (floor($code / 2) % 2)
   let b2 = 1.8 * (floor($code / 4) % 2)
@@ -121,7 +126,7 @@ set xfall    = "$&xfall"
 echo settled code $best rise_ns $rise fall_ns $fall
 destroy all
 
-* Spacing sweep, then bisection
+* Spacing sweep, then bisection, or the single T given by -D only=T
 * A zero entry is a bisection step between the last failing and first passing T.
 * The second buffer input edge is placed so that A crosses 50 % at exactly T
 * after X, using the buffer delays from the settled run.
@@ -129,7 +134,11 @@ set lowr   = 0
 set lowf   = 0
 set highr  = 0
 set highf  = 0
-foreach spacing 0.2 0.6 1 2 4 8 16 32 0 0 0 0 0 0 0 0
+set spacings = ( 0.2 0.5 0.6 1 2 4 8 16 32 0 0 0 0 0 0 0 0 )
+if $?only
+  set spacings = ( $only )
+end
+foreach spacing $spacings
   if $spacing > 4
     if $highr > 0 and $highf > 0
       continue
@@ -204,6 +213,9 @@ foreach spacing 0.2 0.6 1 2 4 8 16 32 0 0 0 0 0 0 0 0
   destroy all
 end
 
+if $?only
+  quit
+end
 echo threshold rise_first from_x_ns $highr from_a_ns $fromar
 echo threshold fall_first from_x_ns $highf from_a_ns $fromaf
 .endc

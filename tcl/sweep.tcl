@@ -472,6 +472,9 @@ proc dolay::sweep::settle_read {output codes} {
     }
     set result [dict create]
     foreach code $codes {
+        if {![dict exists $table $code]} {
+            error "dolay: the run gives no figures for code $code"
+        }
         foreach key $keys {
             if {![dict exists $table $code $key]} {
                 error "dolay: code $code has no $key in the run"

@@ -1,0 +1,2 @@
+* header of the stub runs, which no simulator reads
+.temp 25
