@@ -3,7 +3,6 @@
 #-----------------------------------------------------------------------------
 
 namespace eval dolay::sweep {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable count 0
 
     # Bench cells of the kit
