@@ -7,7 +7,7 @@ namespace eval dolay {
     variable kits {sky130A}
 }
 
-foreach part {row place wire views sweep models} {
+foreach part {row place wire complete views sweep models} {
     source [file join $dolay::root tcl $part.tcl]
 }
 
@@ -52,6 +52,7 @@ proc dolay::recipe::strip   {args} { dolay::place::strip {*}$args }
 proc dolay::recipe::rect    {args} { dolay::wire::rect {*}$args }
 proc dolay::recipe::polycon {args} { dolay::wire::polycon {*}$args }
 proc dolay::recipe::mcon    {args} { dolay::wire::mcon {*}$args }
+proc dolay::recipe::completion {args} { dolay::complete::gates {*}$args }
 
 #-----------------------------------------------------------------------------
 # Build

@@ -10,7 +10,6 @@ set ypr     1.97
 set lane_sb 0.97
 set lane_s  1.66
 set lane_a  1.30
-set lane_n1 1.115
 set yvn     0.50
 set yvp     2.20
 
@@ -103,11 +102,23 @@ rail [lindex $vp 0] [lindex $vp end] [expr {$yvp - 0.115}] [expr {$yvp + 0.115}]
 rail [lindex $vn 0] [lindex $vn end] [expr {$yvn - 0.115}] [expr {$yvn + 0.115}]
 
 #-----------------------------------------------------------------------------
+# Completion path on N1
+#-----------------------------------------------------------------------------
+
+set hold [completion C [expr {$n1 + 0.57}]]
+set node_track $dolay::complete::node_track
+rect poly [expr {$gate - 0.075}] 1.60 [expr {[dict get $hold input] + 0.075}] 1.75
+mcon $n1 1.85
+rect metal1 [expr {$n1 - 0.115}] 1.85 [expr {$n1 + 0.115}] [expr {$node_track + 0.145}]
+rect metal1 [expr {$n1 - 0.115}] [expr {$node_track - 0.145}] [dict get $hold node_pad] \
+            [expr {$node_track + 0.145}]
+
+#-----------------------------------------------------------------------------
 # Shunt capacitors and restoring inverter, all gates on N1
 #-----------------------------------------------------------------------------
 
 # output column on an x track
-set x [expr {[track [expr {$n1 + 0.56 + 2 * $reach + 3.0 + 2 * $reach + 0.15}]] \
+set x [expr {[track [expr {[dict get $hold contact] + 0.48 + 2 * $reach + 3.0 + 2 * $reach + 0.15}]] \
              - 2 * $reach - 3.0 - 2 * $reach - 0.15}]
 lassign [strip pfet 0.95 $x $ypr {MCP 3.0 MPR 0.15}] columns gates
 strip nfet 0.55 $x $ynr {MCN 3.0 MNR 0.15}
@@ -116,8 +127,11 @@ lassign $gates cap gate
 rect poly [expr {$cap - 1.5}] 0.825 [expr {$cap + 1.5}] 1.495
 rect poly [expr {$gate - 0.075}] 0.825 [expr {$gate + 0.075}] 1.495
 rect poly $cap 0.95 $gate 1.37
-polycon $cap $lane_n1 h
-rect locali $n1 [expr {$lane_n1 - 0.085}] $cap [expr {$lane_n1 + 0.085}]
+polycon $cap 1.115 h
+mcon $cap 1.115
+rect metal1 [expr {$cap - 0.115}] 1.115 [expr {$cap + 0.115}] [expr {$node_track + 0.145}]
+rect metal1 [dict get $hold node] [expr {$node_track - 0.145}] [expr {$cap + 0.115}] \
+            [expr {$node_track + 0.145}]
 foreach column [list $shunt $supply] {
     rect locali [expr {$column - 0.085}] 1.8 [expr {$column + 0.085}] 2.72
     rect locali [expr {$column - 0.085}] 0.0 [expr {$column + 0.085}] 0.5

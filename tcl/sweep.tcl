@@ -203,8 +203,9 @@ proc dolay::sweep::deck {title header netlist cell vdd codes copies body} {
         ".include $netlist" \
         "" \
         "* The default chgtol is large against the node charges of the cells, so" \
-        "* delays moved with the print step until it was tightened." \
-        ".option reltol=1e-4 chgtol=1e-18" \
+        "* delays moved with the print step until it was tightened. At reltol 1e-4" \
+        "* a 26 ns edge moved by 5 ps with the placement of a later source edge." \
+        ".option reltol=1e-5 chgtol=1e-18" \
         "" \
         "* Supply and code" \
         "vdd vdd 0 $vdd"]

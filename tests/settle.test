@@ -241,7 +241,7 @@ test settle-deck-1 {the deck includes header and netlist and wires the DUT by po
     list [lindex $lines 0] \
          [expr {".include $header" in $lines}] \
          [expr {".include $netlist" in $lines}] \
-         [expr {".option reltol=1e-4 chgtol=1e-18" in $lines}] \
+         [expr {".option reltol=1e-5 chgtol=1e-18" in $lines}] \
          [lsearch -inline $lines {xdutr *}] \
          [lsearch -inline $lines {xloadr4 *}] \
          [lsearch -inline $lines {foreach *}] \
@@ -340,10 +340,13 @@ test settle-bench-8 {the bench fails outside signoff} -body {
 # Simulations of the schematic, code 11 at tt
 #-----------------------------------------------------------------------------
 
+# The cell without its completion path falls short by tens of percent, so
+# the comparison with spacing.sp below would show a factor of 2 or a swapped
+# order, where the completed cell is within a fraction of a percent.
 set netlist [file join $root build spacing dlcs1_1.spice]
 set header  [file join $scratch header.spice]
 exec [info nameofexecutable] [file join $root benches cdl2spice.tcl] \
-    [file join $root cells dlcs1_1.cdl] $netlist
+    [file join $cases dlcs1_1_open.cdl] $netlist
 set handle [open $header w]
 puts -nonewline $handle [dolay::sweep::header tt 25]
 close $handle

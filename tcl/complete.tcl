@@ -1,0 +1,190 @@
+#-----------------------------------------------------------------------------
+# complete.tcl: completion path that finishes the swing of a CSI node
+#-----------------------------------------------------------------------------
+
+namespace eval dolay::complete {
+    # Diffusion          width   centre
+    variable gate_pwidth  0.45
+    variable gate_pcentre 2.22
+    variable gate_nwidth  0.69
+    variable gate_ncentre 0.62
+    variable nor_pwidth   0.95
+    variable nor_pcentre  1.96
+    variable nor_nwidth   0.5
+    variable nor_ncentre  0.525
+
+    # met1 tracks (y)
+    variable node_track   2.17
+    variable hold_track   1.20
+    variable inverse_track 0.87
+    variable release_track 0.50
+}
+
+# The node N is held at its rail once the edge has passed and let go when
+# the CSI input moves again. Gate names: I the CSI input, IB its inverse,
+# G = !(IB & N) on the PMOS hold device and H = !(IB | N) on the NMOS one.
+#
+#   inverter and NAND    I to IB, then G from IB and N
+#   NOR                  H from N and IB
+#   hold devices         two fingers each, G on the PMOS, H on the NMOS
+#
+# The input gate is left for the cell to reach with a poly bar; N arrives on
+# the met1 track at node_track. Returns a dict: input (x of the input gate),
+# node (x of the N pad on the track), right (last column).
+proc dolay::complete::gates {prefix x} {
+    variable gate_pwidth
+    variable gate_pcentre
+    variable gate_nwidth
+    variable gate_ncentre
+    variable nor_pwidth
+    variable nor_pcentre
+    variable nor_nwidth
+    variable nor_ncentre
+    variable node_track
+    variable hold_track
+    variable inverse_track
+    variable release_track
+
+    #-------------------------------------------------------------------------
+    # Inverter and NAND: IB | I | rail | IB | G | N | rail
+    #-------------------------------------------------------------------------
+
+    set pdevices [list MP${prefix}IB 0.15 MP${prefix}GB 0.15 MP${prefix}GN 0.15]
+    set ndevices [list MN${prefix}IB 0.15 MN${prefix}GB 0.15 MN${prefix}GN 0.15]
+    lassign [dolay::place::strip pfet $gate_pwidth $x $gate_pcentre $pdevices] columns gates
+    dolay::place::strip nfet $gate_nwidth $x $gate_ncentre $ndevices
+    lassign $columns inverse rail1 g_p rail2
+    lassign $gates input inverse_gate node_gate
+    set ptop    [expr {$gate_pcentre + $gate_pwidth / 2.0}]
+    set pbottom [expr {$gate_pcentre - $gate_pwidth / 2.0}]
+    set ntop    [expr {$gate_ncentre + $gate_nwidth / 2.0}]
+
+    # gates through the channel
+    foreach gate $gates {
+        dolay::wire::rect poly [expr {$gate - 0.075}] $ntop [expr {$gate + 0.075}] $pbottom
+    }
+
+    # rails
+    dolay::wire::rect locali [expr {$rail1 - 0.085}] $gate_pcentre [expr {$rail1 + 0.085}] 2.72
+    dolay::wire::rect locali [expr {$rail1 - 0.085}] 0.0 [expr {$rail1 + 0.085}] $gate_ncentre
+    dolay::wire::rect locali [expr {$rail2 - 0.085}] $gate_pcentre [expr {$rail2 + 0.085}] 2.72
+
+    # IB: output column to the NAND gate below the G jog
+    set ib_y 1.25
+    dolay::wire::rect locali [expr {$inverse - 0.085}] $gate_ncentre \
+                             [expr {$inverse + 0.085}] $gate_pcentre
+    dolay::wire::rect poly [expr {$inverse_gate - 0.135}] [expr {$ib_y - 0.165}] \
+                           [expr {$inverse_gate + 0.135}] [expr {$ib_y + 0.165}]
+    dolay::wire::rect locali [expr {$inverse_gate - 0.165}] [expr {$ib_y - 0.085}] \
+                             [expr {$inverse_gate + 0.165}] [expr {$ib_y + 0.085}]
+    dolay::wire::rect polycont [expr {$inverse_gate - 0.085}] [expr {$ib_y - 0.085}] \
+                               [expr {$inverse_gate + 0.085}] [expr {$ib_y + 0.085}]
+    dolay::wire::rect locali $inverse [expr {$ib_y - 0.085}] $inverse_gate [expr {$ib_y + 0.085}]
+    dolay::wire::mcon $inverse $inverse_track h
+
+    # G: PMOS drains in the middle column, NMOS series end on the right
+    set jog 1.71
+    dolay::wire::rect locali [expr {$g_p - 0.085}] [expr {$jog - 0.085}] \
+                             [expr {$g_p + 0.085}] $gate_pcentre
+    dolay::wire::rect locali [expr {$g_p - 0.085}] [expr {$jog - 0.085}] \
+                             [expr {$rail2 + 0.085}] [expr {$jog + 0.085}]
+    dolay::wire::rect locali [expr {$rail2 - 0.085}] $gate_ncentre \
+                             [expr {$rail2 + 0.085}] [expr {$jog + 0.085}]
+    dolay::wire::mcon $rail2 $hold_track h
+    set g_start $rail2
+
+    # N bar from the NAND gate to a pad between the NAND and the NOR
+    set bar {1.17 1.32}
+    set pad [expr {$rail2 + 0.34}]
+    set pad_y 1.60
+    lassign $bar y1 y2
+    dolay::wire::rect poly [expr {$node_gate - 0.075}] $y1 $pad $y2
+    dolay::wire::rect poly [expr {$pad - 0.135}] $y1 [expr {$pad + 0.135}] $pad_y
+    dolay::wire::polycon $pad $pad_y
+    dolay::wire::mcon $pad $pad_y
+    dolay::wire::rect metal1 [expr {$pad - 0.115}] $pad_y [expr {$pad + 0.115}] $node_track
+
+    #-------------------------------------------------------------------------
+    # NOR: H | N | hm | IB | rail (PMOS series), rail | N | H | IB | rail
+    #-------------------------------------------------------------------------
+
+    set x [expr {$pad + 0.48}]
+    set pdevices [list MP${prefix}HN 0.15 MP${prefix}HB 0.15]
+    set ndevices [list MN${prefix}HN 0.15 MN${prefix}HB 0.15]
+    lassign [dolay::place::strip pfet $nor_pwidth $x $nor_pcentre $pdevices] columns gates
+    dolay::place::strip nfet $nor_nwidth $x $nor_ncentre $ndevices
+    lassign $columns h_p h_n rail3
+    lassign $gates nor_node nor_inverse
+    set ptop    [expr {$nor_pcentre + $nor_pwidth / 2.0}]
+    set pbottom [expr {$nor_pcentre - $nor_pwidth / 2.0}]
+    set ntop    [expr {$nor_ncentre + $nor_nwidth / 2.0}]
+    foreach gate $gates {
+        dolay::wire::rect poly [expr {$gate - 0.075}] $ntop [expr {$gate + 0.075}] $pbottom
+    }
+    dolay::wire::rect poly $pad $y1 [expr {$nor_node + 0.075}] $y2
+
+    # rails
+    dolay::wire::rect locali [expr {$h_p - 0.085}] 0.0 [expr {$h_p + 0.085}] $nor_ncentre
+    dolay::wire::rect locali [expr {$rail3 - 0.085}] $nor_pcentre [expr {$rail3 + 0.085}] 2.72
+    dolay::wire::rect locali [expr {$rail3 - 0.085}] 0.0 [expr {$rail3 + 0.085}] $nor_ncentre
+
+    # H: PMOS series end on the left, NMOS drains in the middle
+    set jog 1.135
+    dolay::wire::rect locali [expr {$h_p - 0.085}] [expr {$jog - 0.085}] \
+                             [expr {$h_p + 0.085}] $nor_pcentre
+    dolay::wire::rect locali [expr {$h_p - 0.085}] [expr {$jog - 0.085}] \
+                             [expr {$h_n + 0.085}] [expr {$jog + 0.085}]
+    dolay::wire::rect locali [expr {$h_n - 0.085}] $nor_ncentre \
+                             [expr {$h_n + 0.085}] [expr {$jog + 0.085}]
+    dolay::wire::mcon $h_n $release_track h
+    set h_start $h_n
+
+    # IB pad right of the NOR, on its met1 track
+    set ib_pad [expr {$rail3 + 0.42}]
+    dolay::wire::rect poly [expr {$nor_inverse - 0.075}] 0.85 $ib_pad 1.0
+    dolay::wire::polycon $ib_pad $inverse_track h
+    dolay::wire::mcon $ib_pad $inverse_track h
+    dolay::wire::rect metal1 $inverse [expr {$inverse_track - 0.07}] $ib_pad \
+                             [expr {$inverse_track + 0.07}]
+
+    #-------------------------------------------------------------------------
+    # Hold devices: rail | G/H | N | G/H | rail
+    #-------------------------------------------------------------------------
+
+    set x [expr {$rail3 + 0.84}]
+    lassign [dolay::place::strip pfet $nor_pwidth $x $nor_pcentre \
+                 [list MP${prefix}P0 0.15 MP${prefix}P1 0.15]] columns gates
+    dolay::place::strip nfet $nor_nwidth $x $nor_ncentre \
+        [list MN${prefix}N0 0.15 MN${prefix}N1 0.15]
+    lassign $columns rail4 node rail5
+    foreach column [list $rail4 $rail5] {
+        dolay::wire::rect locali [expr {$column - 0.085}] $nor_pcentre [expr {$column + 0.085}] 2.72
+        dolay::wire::rect locali [expr {$column - 0.085}] 0.0 [expr {$column + 0.085}] $nor_ncentre
+    }
+    dolay::wire::rect locali [expr {$node - 0.085}] $nor_ncentre \
+                             [expr {$node + 0.085}] $nor_pcentre
+    dolay::wire::mcon $node $node_track
+
+    # split gates: G bar above, H bar below, contacts beyond the last column
+    set contact [expr {$rail5 + 0.50}]
+    dolay::wire::rect poly [expr {[lindex $gates 0] - 0.075}] 1.26 $contact 1.41
+    dolay::wire::polycon $contact 1.41 h
+    dolay::wire::rect poly [expr {[lindex $gates 0] - 0.075}] 0.85 $contact 1.00
+    dolay::wire::polycon $contact 0.73 h
+
+    # G and H tracks to their contacts
+    dolay::wire::mcon $contact 1.41 h
+    dolay::wire::rect metal1 $g_start [expr {$hold_track - 0.07}] [expr {$contact + 0.145}] \
+                             [expr {$hold_track + 0.07}]
+    dolay::wire::rect metal1 [expr {$contact - 0.145}] $hold_track [expr {$contact + 0.145}] 1.41
+    dolay::wire::mcon $contact 0.73 h
+    dolay::wire::rect metal1 $h_start [expr {$release_track - 0.07}] [expr {$contact + 0.145}] \
+                             [expr {$release_track + 0.07}]
+    dolay::wire::rect metal1 [expr {$contact - 0.145}] $release_track [expr {$contact + 0.145}] 0.73
+
+    # N track across the block
+    dolay::wire::rect metal1 [expr {$pad - 0.115}] [expr {$node_track - 0.145}] \
+                             [expr {$node + 0.115}] [expr {$node_track + 0.145}]
+
+    return [dict create input $input node_pad $pad node $node right $rail5 contact $contact]
+}
