@@ -31,7 +31,7 @@ not exist yet says so, and its item stands in ``signoff/pending``.
        at most 14 um apart and are placed before ``tapcell``.
      - ``tests/row.test`` (row-budget-1 to 3: 27.14 um passes, 27.60 um fails) and
        ``tests/build.test`` (build-CELL-2: each drawn cell's LEF width against the
-       budget; dlcs1_1 is 19.78 um). The routed block does not exist yet.
+       budget; dlcs1_1 is 27.14 um, the whole budget). The routed block does not exist yet.
    * - 2
      - CI can't finish within 60 minutes on two cores when ``make`` alone takes the hour.
      - high
@@ -112,14 +112,16 @@ shortest simulation that could show it, where the part exists.
    * - 1
      - A request that follows soon after the previous one is delayed less than
        characterised, because N1 has not finished its swing.
-     - Holds. With the dlcs1_1 schematic at code 11 and tt (``benches/spacing.sp``,
-       ``reports/spacing.md``), a falling A 0.6 ns after X rose gave 2.98 ns against a
-       settled 3.54 ns (15.8% short), and the mirrored case gave 0.56 ns against
-       0.98 ns (42.9% short). A edges must be 9.04 ns apart to stay within 2%.
-     - The minimum A spacing of each code is to be published as a Liberty
-       ``min_pulse_width`` on A, respected by the pipeline's controller, and benched
-       with back-to-back requests. Liberty and the block are not built, so the case
-       stands in ``signoff/pending`` (plan:case:edge_spacing).
+     - Held before the completion path. With the dlcs1_1 schematic at code 11 and tt
+       (``benches/spacing.sp``, ``reports/spacing.md``), a falling A 0.5 ns after X rose
+       came 19.6% early and the mirrored case 45.0% early, and A edges had to be
+       9.04 ns apart to stay within 2%. With the completion path both lie within 0.1%
+       at 0.5 ns.
+     - Every CSI node carries a completion path (section 5). ``benches/settle.tcl``
+       holds the worst shortfall at 0.5 ns over every legal code to 2% at tt and ss on
+       the extracted cell (row ``dlcs1_1_settle``), and gives 0.099% and 0.156%. No
+       minimum pulse width is published, and the pending row plan:case:edge_spacing is
+       closed.
    * - 2
      - A code change on dlm4_1 while A rests high can pulse X low, because the output
        NAND2 sees both inputs high for one inverter delay.
@@ -157,13 +159,15 @@ delay rows have a bench. The findings are listed below.
        S3 > S2 > S1 > S0 > 0 on the schematic. The dlcs1_1_order row waits for the
        sweep bench.
    * - 2
-     - The delay still falls from code 3 to 4 (2.4%) and from code 7 to 8 (8.0%) on
-       the schematic. The charge that the rails share into N1 grows with the channel
-       area of the sources that are on, and codes 4 and 8 have the longer ones on.
+     - The delay fell from code 3 to 4 (2.4%) and from code 7 to 8 (8.0%) on the
+       schematic. The charge that the rails share into N1 grows with the channel area
+       of the sources that are on, and codes 4 and 8 have the longer ones on. With the
+       completion path on N1 the step from 3 to 4 rises, and the step from 7 to 8 still
+       falls.
      - Not fixed. A hand estimate asks for about 140 fF on N1, or for a rail
        capacitance that does not change with the code.
-     - ``tests/delay.test`` (delay-mono-1 and delay-mono-2), kept as listed misses in
-       ``tests/misses`` (plan:case:dlcs1_1_monotonic).
+     - ``tests/delay.test``: delay-mono-1 passes, and delay-mono-2 is kept as a listed
+       miss in ``tests/misses`` (plan:case:dlcs1_1_monotonic).
 
 4. Findings from the pin probe and the mutation draw
 ===================================================
@@ -224,3 +228,56 @@ listed below.
        becomes 40% faster and code 12 falls below code 11.
      - Not fixed. The committed Liberty, held by ``rebuilt``, is expected to catch it.
      - None yet (``signoff/pending``, plan:case:dlcs1_1_short_s1).
+
+5. Findings from the settle bench
+=================================
+
+The completion path of dlcs1_1 was sized with the settle bench, first on the schematic
+and then on the netlist that ``signoff extract`` writes, at tt and ss. The findings are
+listed below. The last row is the path that was drawn, which departs from the series
+pairs on A and X that the plan gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Case
+     - Fix
+     - Test or run
+   * - 1
+     - Series pairs gated by A and by X, 2.0 um NMOS and 4.0 um PMOS, left code 14
+       short by 10.7% at tt and 49% at ss on the schematic at 0.5 ns (fall-first). The hvt PMOS pair conducts only once X is below
+       VDD - \|Vtp\|, about 0.65 V at ss, which is after X's 50% point, and at code 14 X
+       gets there slowly. A 6 um PMOS pair still left 19% at ss and an 8 um pair 5%.
+     - The PMOS pair's inner gate moved to XE, an inverter on N1 with a low threshold,
+       so that it turns on before X's 50% point.
+     - Schematic runs of the settle deck, not committed.
+   * - 2
+     - With XE, four fingers of 0.95 um (PMOS) and 0.5 um (NMOS) gave 0.52% at tt and
+       1.17% at ss on the schematic, but 1.78% at tt and 8.19% at ss on the extracted
+       cell. The middle node of each series pair floats between edges, and its swing
+       when A moves couples into N1. The virtual rails, joined to N1 through the switch,
+       recover through the one weak source of code 14 and kept N1 tens of millivolts off
+       its rail 0.35 ns after X at ss. At code 14 and ss N1 needs 27 ns to reach the threshold, so
+       a few millivolts are a percent of delay.
+     - N1 is held by one PMOS and one NMOS whose gates are decoded, G = !(AB & N1) and
+       H = !(AB | N1) with AB = !A. They have no floating node, and at rest they hold N1,
+       and through the switch the virtual rail in use, at their rails.
+     - ``benches/settle.tcl`` on the extracted cell: 0.099% at tt and 0.156% at ss, both
+       at code 8 fall-first. The hold devices release one inverter and one gate delay
+       after A moves, which lengthens every delay alike.
+   * - 3
+     - At reltol 1e-4 the X crossing of the 26 ns fall of code 14 at ss moved by 5.6 ps
+       when a later source edge moved, so the bench's correction of the A placement
+       could not bring the spacing within its 5 ps check.
+     - The deck writer sets reltol 1e-5, which holds that crossing within 0.1 ps and
+       doubles the bench's run time.
+     - ``tests/settle.test`` (settle-deck-1). The bench takes about 100 s a corner.
+   * - 4
+     - The completion path costs area and delay. dlcs1_1 grew from 21.62 to 27.14 um
+       and from 58.81 to 73.82 um\ :sup:`2`, the whole tapless budget, and the extracted
+       delays at tt rose by about 40% (code 0 from 0.518/1.352 to 0.717/1.917 ns rise
+       and fall).
+     - Taken. dldc4_1 and dlcm4_1 carry two such paths and will need their own ties.
+     - ``signoff run`` (lef, pex) and the settle bench.

@@ -37,11 +37,11 @@ a cell is built with:
 ## 3. Cells
 
 The cells drawn so far are listed in the following table. The width and area come from
-`make cells` and `signoff run signoff/dolay.toml` at commit 8cc457f.
+`make cells` and `signoff run signoff/dolay.toml` at commit ec92e34.
 
 | Cell | Function | Width (um) | Area (um2) | Sign-off |
 |---|---|---|---|---|
-| dlcs1_1 | one current-starved inverter (CSI), shunt capacitors and a restoring inverter | 21.62 | 58.81 | drc, abutment, lvs, pex, lef, original, logic |
+| dlcs1_1 | one current-starved inverter (CSI) on N1, shunt capacitors, completion path and a restoring inverter | 27.14 | 73.82 | drc, abutment, lvs, pex, lef, original, logic, dlcs1_1_settle |
 
 The pins of the programmable cells are listed in the following table.
 
@@ -56,12 +56,53 @@ Code 0 is the fastest and the delay rises with the code. Code 15 turns every sou
 and is illegal. The cells are tapless and rely on the row's `tapvpwrvgnd_1` cells.
 
 N1 of dlcs1_1 carries an NMOS and a PMOS capacitor, because without them N1 takes most
-of its swing at once from the virtual rails and the code hardly changes the delay. Two
-code steps still lower the delay (3 to 4 and 7 to 8), and a request that follows the
-previous one closely is delayed less than a settled one. Both are described in
-`doc/design_review.rst` and stand in `signoff/pending`.
+of its swing at once from the virtual rails and the code hardly changes the delay. The
+step from code 7 to 8 still lowers the delay. It is described in `doc/design_review.rst`
+and stands in `signoff/pending`.
 
-## 4. Pins
+## 4. Completion path
+
+Once an edge of N1 has passed the restoring inverter, a hold device drives N1 the rest of
+the way to its rail and keeps it there until A moves again. A request that follows the
+previous X closely therefore starts from the same node state as one from rest. The path
+is drawn by the package's `completion` recipe command, which later CSI cells reuse, and
+is made of the devices in the following table.
+
+| Devices | Function | Sizes (W/L um) |
+|---|---|---|
+| AB inverter | AB = !A | P 0.45/0.15, N 0.69/0.15 |
+| NAND2 | G = !(AB & N1), low threshold on N1 | P 2 x 0.45/0.15, N 2 x 0.69/0.15 in series |
+| NOR2 | H = !(AB \| N1), high threshold on N1 | P 2 x 0.95/0.15 in series, N 2 x 0.5/0.15 |
+| PMOS hold | N1 to VPWR while G is low | 2 x 0.95/0.15 |
+| NMOS hold | N1 to VGND while H is high | 2 x 0.5/0.15 |
+
+The hold devices let go one inverter and one gate delay after A moves, so the next edge
+is held for that time. Because an edge from rest is held for the same time, the settled
+and the next delay agree. The plan's series pairs on A and X were tried first and are
+compared in `doc/design_review.rst`, section 5.
+
+The settle bench runs every legal code of a cell at the corner's supply in one ngspice
+session, with A driven through `sky130_fd_sc_hd__buf_1` and X loaded by four
+`sky130_fd_sc_hd__inv_1`. For each code it measures the rise and fall delay from rest,
+then places the next A edge 0.5 ns after X and measures that edge. It prints a table per
+code and `settle_short_pct`, the largest shortfall of a next delay against the settled
+one over codes and edge orders. signoff runs it on the extracted cell as the bench
+`settle_dlcs1_1`, and the project's row `dlcs1_1_settle` holds the figure to at most 2%
+at tt and ss:
+
+    tclsh benches/settle.tcl dlcs1_1
+
+The bench gave the figures below at commit ec92e34 (`signoff run signoff/dolay.toml`).
+
+| Corner | settle_short_pct | Worst code and order | Code 0 rise/fall (ns) | Code 7 rise/fall (ns) | Code 14 rise/fall (ns) |
+|---|---|---|---|---|---|
+| tt | 0.099 | 8, fall-first | 0.717/1.917 | 0.986/2.963 | 3.526/15.761 |
+| ss | 0.156 | 8, fall-first | 1.260/3.297 | 1.769/4.970 | 6.334/26.048 |
+
+`reports/spacing.md` gives the shortfall against the spacing of A edges on the schematic
+at code 11, with and without the completion path.
+
+## 5. Pins
 
 Every signal pin is a vertical li1 strip at least 0.17 um wide, centred on an li1 x
 track of the sky130hd platform (x = 0.23 + 0.46k um in cell coordinates) and long
@@ -83,7 +124,7 @@ It writes its report and the OpenROAD log to `$SIGNOFF_DIR`, or else to a new fo
 under `build/pins/`. A point is on the grid when it lies on an li1 x track and on a met1
 y track. signoff runs it as the bench `pins` but voids its figure, because the bench
 reads no netlist, so `tests/pins.test` holds the figure to the specification's
-`pin_access` row. The bench gave the access points below for dlcs1_1 at commit 2ceb8e4,
+`pin_access` row. The bench gave the access points below for dlcs1_1 at commit ec92e34,
 the same in N and FS rows.
 
 | Pin | On-grid access points | Strip (um) |
@@ -93,13 +134,13 @@ the same in N and FS rows.
 | S1 | 4 | x 6.67, y 0.765 to 1.955 |
 | S2 | 4 | x 3.45, y 0.765 to 1.955 |
 | S3 | 6 | x 0.23, y 0.425 to 2.295 |
-| X | 6 | x 20.93, y 0.255 to 2.465 |
+| X | 6 | x 26.45, y 0.255 to 2.465 |
 
 The strips of S2, S1 and S0 run over the middle of their long PMOS and NMOS source
 gates. The 0.60 um S3 gate leaves no room beside the strip for the SB poly contact, so
 S3 has its own column at the left edge, and A has its own column before the switch pair.
 
-## 5. Build checks
+## 6. Build checks
 
 A build fails and removes the views of its cell when gencell draws a device other than
 the recipe asks, or when the LEF just written lacks a port of the schematic. gencell
@@ -108,7 +149,7 @@ warning, and it draws widths and lengths on a 10 nm grid, so W 0.425 um is refus
 Magic's LEF writer leaves out a port whose label lies on no li1, again without an
 error.
 
-## 6. Departures from minimum size
+## 7. Departures from minimum size
 
 The PMOS current sources of the CSI are 0.45 um wide rather than the minimum 0.42 um.
 The ss model of `sky130_fd_pr__pfet_01v8_hvt` stops ngspice with "Pclm is not positive"
@@ -116,7 +157,7 @@ at W 0.42 um for L 0.45 to 0.60 um, which would abort every ss run of the cell. 
 `tests/models.test` runs `op` on every device size a drawn cell uses at tt and ss, and
 shows the failing size.
 
-## 7. Open items
+## 8. Open items
 
 `signoff/pending` holds every open item, one row with its reason. It holds the cells,
 views, benches, faults and specification rows that are not built yet. No release is cut

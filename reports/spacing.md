@@ -6,81 +6,70 @@
 
 ## 1. Conditions
 
-The schematic `cells/dlcs1_1.cdl` was simulated as committed in d312a25, with the shunt
-capacitors on N1. The corner is tt at 1.8 V and 25 C. A is driven by
-`sky130_fd_sc_hd__buf_1` from a 50 ps ramp, X is loaded by four `sky130_fd_sc_hd__inv_1`
-and the code pins are DC sources. Delays run from A to X at 50 % of the supply. Settled
-delays are taken from edges that start at the DC operating point.
+Two schematics of dlcs1_1 were simulated at code 11. The first is the cell as drawn
+before its completion path, kept as `tests/cases/dlcs1_1_open.cdl`. The second is
+`cells/dlcs1_1.cdl` at commit ec92e34, whose completion path holds N1 at its rail from
+shortly after each edge until A moves again. The corner is tt at 1.8 V and 25 C. A is
+driven by `sky130_fd_sc_hd__buf_1` from a 50 ps ramp, X is loaded by four
+`sky130_fd_sc_hd__inv_1` and the code pins are DC sources. Delays run from A to X at
+50 % of the supply. Settled delays are taken from edges that start at the DC operating
+point.
 
 The deck holds two copies of the bench. The rise-first copy takes a rising A edge and then
 a falling one a time T after X has risen. The fall-first copy is the mirror. The second
 buffer input edge is placed from the settled run, and the measured T is within 3 ps of the
-set value.
+set value down to T = 0.2 ns.
 
-The results were produced at commit 156321d by the following commands (ngspice-45, one
-thread, 0.1 ns print step and no maximum step):
+The results were produced at commit ec92e34 by the following commands (ngspice-45, one
+thread, no maximum step, `reltol=1e-4` and `chgtol=1e-18` as set in the deck):
 
+    tclsh benches/cdl2spice.tcl tests/cases/dlcs1_1_open.cdl build/spacing/dlcs1_1.spice
+    ngspice -n -b -D num_threads=1 -D code=11 benches/spacing.sp
     tclsh benches/cdl2spice.tcl cells/dlcs1_1.cdl build/spacing/dlcs1_1.spice
-    ngspice -b benches/spacing.sp > build/spacing/spacing.log
+    ngspice -n -b -D num_threads=1 -D code=11 benches/spacing.sp
 
-The deck sets `reltol=1e-4` and `chgtol=1e-18`. With the default tolerances the delays
-moved by about 0.6 % with the print step, which moved the fall-first limit in section 4
-by 0.16 ns. A rerun of the deck at a 2 ps print step changed no delay by more than 0.7 ps
-and left both limits unchanged.
+## 2. Settled delay
 
-## 2. Code
+The settled delays at code 11 are given below.
 
-The code sweep gave the settled delays below.
+| Schematic | Rise (ns) | Fall (ns) |
+|---|---:|---:|
+| Without completion path | 0.975 | 3.539 |
+| With completion path | 1.099 | 4.063 |
 
-| Code (S3..S0) | Rise (ns) | Fall (ns) | Mean (ns) |
-|---------------|----------:|----------:|----------:|
-| 0  (0000)     | 0.472     | 1.270     | 0.871     |
-| 1  (0001)     | 0.497     | 1.392     | 0.944     |
-| 2  (0010)     | 0.506     | 1.416     | 0.961     |
-| 3  (0011)     | 0.541     | 1.581     | 1.061     |
-| 4  (0100)     | 0.537     | 1.532     | 1.035     |
-| 5  (0101)     | 0.584     | 1.749     | 1.166     |
-| 6  (0110)     | 0.605     | 1.818     | 1.212     |
-| 7  (0111)     | 0.680     | 2.145     | 1.412     |
-| 8  (1000)     | 0.634     | 1.964     | 1.299     |
-| 9  (1001)     | 0.730     | 2.414     | 1.572     |
-| 10 (1010)     | 0.783     | 2.653     | 1.718     |
-| 11 (1011)     | 0.975     | 3.539     | 2.257     |
-| 12 (1100)     | 1.019     | 3.858     | 2.438     |
-| 13 (1101)     | 1.516     | 6.248     | 3.882     |
-| 14 (1110)     | 2.348     | 11.234    | 6.791     |
-
-Code 11 has the mean delay closest to 2 ns and is used below. Its settled rise delay is
-0.975 ns and its settled fall delay is 3.539 ns. Note that the delay falls at the steps
-from code 3 to 4 and from code 7 to 8.
+The completion path adds its gate and drain capacitance to N1, which lengthens the rise by 13 %
+and the fall by 15 %.
 
 ## 3. Second-edge delay
 
-The second-edge delay at code 11 is given below for each spacing T from the previous X
-edge. The shortfall is taken against the settled delay of the same edge.
+The shortfall of the second edge against the settled delay of the same edge is given below
+for each spacing T from the previous X edge. A negative shortfall is a second edge that
+came later than the settled one.
 
-| T (ns) | Rise-first, A to A (ns) | Second fall (ns) | Shortfall (%) | Fall-first, A to A (ns) | Second rise (ns) | Shortfall (%) |
-|-------:|------------------------:|-----------------:|--------------:|------------------------:|-----------------:|--------------:|
-| 0.2    | 1.175                   | 2.266            | 36.0          | 3.736                   | 0.402            | 58.8          |
-| 0.6    | 1.575                   | 2.979            | 15.8          | 4.137                   | 0.557            | 42.9          |
-| 1      | 1.975                   | 3.304            | 6.6           | 4.537                   | 0.632            | 35.2          |
-| 2      | 2.975                   | 3.513            | 0.7           | 5.538                   | 0.781            | 19.9          |
-| 4      | 4.975                   | 3.539            | 0.0           | 7.539                   | 0.922            | 5.5           |
-| 8      | 8.975                   | 3.539            | 0.0           | 11.539                  | 0.972            | 0.4           |
+| T (ns) | Rise-first, without (%) | Rise-first, with (%) | Fall-first, without (%) | Fall-first, with (%) |
+|-------:|------------------------:|---------------------:|------------------------:|---------------------:|
+| 0.2    | 36.0                    | -0.09                | 58.8                    | 0.65                 |
+| 0.5    | 19.6                    | -0.10                | 45.0                    | -0.05                |
+| 0.6    | 15.8                    | -0.10                | 42.9                    | -0.05                |
+| 1      | 6.6                     | -0.10                | 35.2                    | -0.06                |
+| 2      | 0.7                     | -0.10                | 19.9                    | -0.06                |
+| 4      | 0.0                     | -0.10                | 5.5                     | -0.06                |
 
-At T = 0.6 ns the second edge comes 15.8 % early in the rise-first case (2.979 ns against
-3.539 ns) and 42.9 % early in the fall-first case (0.557 ns against 0.975 ns).
+At T = 0.5 ns, the spacing that the settle bench uses, the cell without the completion
+path gave its falling edge 19.6 % early and its rising edge 45.0 % early. With the
+completion path both lie within 0.1 % of the settled delay.
 
 ## 4. Minimum spacing
 
 The smallest spacing that keeps the second delay within 2 % of settled was found by
-bisection between the last failing and the first passing value of T in section 3, and is
-given below.
+bisection between the last failing and the first passing value of T, and is given below.
 
-| Case       | From previous X edge (ns) | From previous A edge (ns) | Bracket of T (ns) |
-|------------|--------------------------:|--------------------------:|-------------------|
-| Rise-first | 1.54                      | 2.52                      | 1.539 to 1.543    |
-| Fall-first | 5.50                      | 9.04                      | 5.484 to 5.500    |
+| Case | Without, from X (ns) | Without, from A (ns) | With, from X (ns) | With, from A (ns) |
+|------------|-----:|-----:|------:|-----:|
+| Rise-first | 1.54 | 2.52 | 0.001 | 1.10 |
+| Fall-first | 5.50 | 9.04 | 0.125 | 4.19 |
 
-The fall-first case sets the limit, so A edges at code 11 must be at least 9.04 ns apart
-(5.50 ns after X) for the characterised delay to hold within 2 %.
+Without the completion path the fall-first case set the limit, and A edges at code 11 had
+to be 9.04 ns apart. With it, the second edge may follow X by 0.125 ns in the fall-first
+case and by the smallest spacing the bisection tried (under 1 ps) in the rise-first case, so the A
+edges need only be as far apart as the delay of the first edge.
