@@ -10,6 +10,7 @@ set ypr     1.97
 set lane_sb 0.97
 set lane_s  1.66
 set lane_a  1.30
+set lane_n1 1.115
 set yvn     0.50
 set yvp     2.20
 
@@ -107,6 +108,8 @@ rail [lindex $vn 0] [lindex $vn end] [expr {$yvn - 0.115}] [expr {$yvn + 0.115}]
 
 set hold [completion C [expr {$n1 + 0.57}]]
 set node_track $dolay::complete::node_track
+
+# A passes above the IB contact to the inverter gate; N1 joins the node track
 rect poly [expr {$gate - 0.075}] 1.60 [expr {[dict get $hold input] + 0.075}] 1.75
 mcon $n1 1.85
 rect metal1 [expr {$n1 - 0.115}] 1.85 [expr {$n1 + 0.115}] [expr {$node_track + 0.145}]
@@ -127,9 +130,9 @@ lassign $gates cap gate
 rect poly [expr {$cap - 1.5}] 0.825 [expr {$cap + 1.5}] 1.495
 rect poly [expr {$gate - 0.075}] 0.825 [expr {$gate + 0.075}] 1.495
 rect poly $cap 0.95 $gate 1.37
-polycon $cap 1.115 h
-mcon $cap 1.115
-rect metal1 [expr {$cap - 0.115}] 1.115 [expr {$cap + 0.115}] [expr {$node_track + 0.145}]
+polycon $cap $lane_n1 h
+mcon $cap $lane_n1
+rect metal1 [expr {$cap - 0.115}] $lane_n1 [expr {$cap + 0.115}] [expr {$node_track + 0.145}]
 rect metal1 [dict get $hold node] [expr {$node_track - 0.145}] [expr {$cap + 0.115}] \
             [expr {$node_track + 0.145}]
 foreach column [list $shunt $supply] {

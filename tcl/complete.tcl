@@ -55,7 +55,6 @@ proc dolay::complete::gates {prefix x} {
     dolay::place::strip nfet $gate_nwidth $x $gate_ncentre $ndevices
     lassign $columns inverse rail1 g_p rail2
     lassign $gates input inverse_gate node_gate
-    set ptop    [expr {$gate_pcentre + $gate_pwidth / 2.0}]
     set pbottom [expr {$gate_pcentre - $gate_pwidth / 2.0}]
     set ntop    [expr {$gate_ncentre + $gate_nwidth / 2.0}]
 
@@ -83,13 +82,7 @@ proc dolay::complete::gates {prefix x} {
     dolay::wire::mcon $inverse $inverse_track h
 
     # G: PMOS drains in the middle column, NMOS series end on the right
-    set jog 1.71
-    dolay::wire::rect locali [expr {$g_p - 0.085}] [expr {$jog - 0.085}] \
-                             [expr {$g_p + 0.085}] $gate_pcentre
-    dolay::wire::rect locali [expr {$g_p - 0.085}] [expr {$jog - 0.085}] \
-                             [expr {$rail2 + 0.085}] [expr {$jog + 0.085}]
-    dolay::wire::rect locali [expr {$rail2 - 0.085}] $gate_ncentre \
-                             [expr {$rail2 + 0.085}] [expr {$jog + 0.085}]
+    jog $g_p $gate_pcentre $rail2 $gate_ncentre 1.71
     dolay::wire::mcon $rail2 $hold_track h
     set g_start $rail2
 
@@ -115,7 +108,6 @@ proc dolay::complete::gates {prefix x} {
     dolay::place::strip nfet $nor_nwidth $x $nor_ncentre $ndevices
     lassign $columns h_p h_n rail3
     lassign $gates nor_node nor_inverse
-    set ptop    [expr {$nor_pcentre + $nor_pwidth / 2.0}]
     set pbottom [expr {$nor_pcentre - $nor_pwidth / 2.0}]
     set ntop    [expr {$nor_ncentre + $nor_nwidth / 2.0}]
     foreach gate $gates {
@@ -129,13 +121,7 @@ proc dolay::complete::gates {prefix x} {
     dolay::wire::rect locali [expr {$rail3 - 0.085}] 0.0 [expr {$rail3 + 0.085}] $nor_ncentre
 
     # H: PMOS series end on the left, NMOS drains in the middle
-    set jog 1.135
-    dolay::wire::rect locali [expr {$h_p - 0.085}] [expr {$jog - 0.085}] \
-                             [expr {$h_p + 0.085}] $nor_pcentre
-    dolay::wire::rect locali [expr {$h_p - 0.085}] [expr {$jog - 0.085}] \
-                             [expr {$h_n + 0.085}] [expr {$jog + 0.085}]
-    dolay::wire::rect locali [expr {$h_n - 0.085}] $nor_ncentre \
-                             [expr {$h_n + 0.085}] [expr {$jog + 0.085}]
+    jog $h_p $nor_pcentre $h_n $nor_ncentre 1.135
     dolay::wire::mcon $h_n $release_track h
     set h_start $h_n
 
@@ -187,4 +173,16 @@ proc dolay::complete::gates {prefix x} {
                              [expr {$node + 0.115}] [expr {$node_track + 0.145}]
 
     return [dict create input $input node_pad $pad node $node right $rail5 contact $contact]
+}
+
+# li1 from a PMOS column down to y, across and down to an NMOS column
+proc dolay::complete::jog {pcolumn pcentre ncolumn ncentre y} {
+    set left  [expr {min($pcolumn, $ncolumn)}]
+    set right [expr {max($pcolumn, $ncolumn)}]
+    dolay::wire::rect locali [expr {$pcolumn - 0.085}] [expr {$y - 0.085}] \
+                             [expr {$pcolumn + 0.085}] $pcentre
+    dolay::wire::rect locali [expr {$left - 0.085}] [expr {$y - 0.085}] \
+                             [expr {$right + 0.085}] [expr {$y + 0.085}]
+    dolay::wire::rect locali [expr {$ncolumn - 0.085}] $ncentre \
+                             [expr {$ncolumn + 0.085}] [expr {$y + 0.085}]
 }

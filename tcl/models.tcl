@@ -26,12 +26,7 @@ if {[info commands ::dolay::sweep::run] eq ""} {
 
 # Statements of a CDL file as {line text} pairs, continuations joined.
 proc dolay::models::statements {cdl} {
-    if {![file readable $cdl]} {
-        error "dolay: CDL file $cdl not found"
-    }
-    set file [open $cdl r]
-    set text [read $file]
-    close $file
+    set text [dolay::sweep::contents $cdl "CDL file"]
 
     set statements {}
     set number 0
@@ -195,21 +190,14 @@ proc dolay::models::start {devices corner} {
     set text [deck $devices $corner]
     set program [dolay::sweep::program]
 
-    set folder [dolay::sweep::folder [file join $root build models] $corner]
-    set path [file join $folder check.spice]
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
+    set path [dolay::sweep::stage $text [file join $root build models] $corner check.spice]
+    set folder [file dirname $path]
 
     # -n keeps a user's .spiceinit out, because ng_nomodcheck there would hide
     # the fatal model checks this run is looking for. ngspice runs in the run
     # folder because it writes bsim4v5.out into its working directory.
-    set here [pwd]
-    cd $folder
-    try {
+    dolay::sweep::within $folder {
         set channel [open |[list $program -n -b -D num_threads=1 $path 2>@1] r]
-    } finally {
-        cd $here
     }
     chan configure $channel -blocking 0
     set runs($folder) [dict create devices $devices corner $corner channel $channel \

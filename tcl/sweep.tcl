@@ -79,14 +79,20 @@ proc dolay::sweep::folder {parent name} {
 # Netlists
 #-----------------------------------------------------------------------------
 
-# Ports of a subcircuit, from its .subckt line and continuations
-proc dolay::sweep::ports {netlist cell} {
-    if {![file readable $netlist]} {
-        error "dolay: netlist $netlist not found"
+# Contents of a file, or an error naming what is missing
+proc dolay::sweep::contents {path what} {
+    if {![file readable $path]} {
+        error "dolay: $what $path not found"
     }
-    set handle [open $netlist r]
+    set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Ports of a subcircuit, from its .subckt line and continuations
+proc dolay::sweep::ports {netlist cell} {
+    set text [contents $netlist netlist]
 
     set ports {}
     set inside 0
@@ -248,24 +254,36 @@ proc dolay::sweep::deck {title header netlist cell vdd codes copies body} {
 # Runs
 #-----------------------------------------------------------------------------
 
+# Deck written into a fresh folder under parent; returns its path
+proc dolay::sweep::stage {text parent name file} {
+    set path [file join [file normalize [folder $parent $name]] $file]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Body evaluated in the caller's scope with folder as working directory
+proc dolay::sweep::within {folder body} {
+    set here [pwd]
+    cd $folder
+    try {
+        uplevel 1 $body
+    } finally {
+        cd $here
+    }
+}
+
 # Run one deck in a fresh folder under parent and return its output. ngspice
 # runs inside the folder because it writes bsim4v5.out there, and -n keeps a
 # user's .spiceinit out. A failure message quotes the last output line that
 # matches marker, so a caller can tell where the run stopped.
 proc dolay::sweep::run {text parent {marker ""}} {
     set program [program]
-    set folder [file normalize [folder $parent run]]
-    set deck [file join $folder deck.spice]
-    set handle [open $deck w]
-    puts -nonewline $handle $text
-    close $handle
-
-    set here [pwd]
-    cd $folder
-    try {
+    set deck [stage $text $parent run deck.spice]
+    set folder [file dirname $deck]
+    within $folder {
         set status [catch {exec $program -n -b -D num_threads=1 $deck 2>@1} output options]
-    } finally {
-        cd $here
     }
     regsub {\nchild process exited abnormally$} $output {} output
     set log [file join $folder ngspice.log]
@@ -366,7 +384,13 @@ proc dolay::sweep::settle_body {vdd} {
         rise_first "(vecmax(v(xr)) gt $half) and (v(xr)[format $last xr] lt $half)" \
         fall_first "(vecmin(v(xf)) lt $half) and (v(xf)[format $last xf] gt $half)"]]
 
-    return [string map [list @SETTLED@ $settled @NEXT@ $next {*}$map] {
+    set placed [join [list \
+        "  meas tran txr1 when v(xr)=$half rise=1" \
+        "  meas tran tar2 when v(ar)=$half fall=1" \
+        "  meas tran txf1 when v(xf)=$half fall=1" \
+        "  meas tran taf2 when v(af)=$half rise=1"] \n]
+
+    return [string map [list @SETTLED@ $settled @NEXT@ $next @PLACED@ $placed {*}$map] {
   echo settle code $code start
 
   * Settled edges
@@ -392,10 +416,7 @@ proc dolay::sweep::settle_body {vdd} {
   alter @vinr[pulse] = [ 0 @VDD@ @START@ @RAMP@ @RAMP@ $widthr 1 ]
   alter @vinf[pulse] = [ @VDD@ 0 @START@ @RAMP@ @RAMP@ $widthf 1 ]
 @NEXT@
-  meas tran txr1 when v(xr)=@HALF@ rise=1
-  meas tran tar2 when v(ar)=@HALF@ fall=1
-  meas tran txf1 when v(xf)=@HALF@ fall=1
-  meas tran taf2 when v(af)=@HALF@ rise=1
+@PLACED@
 
   * Placement corrected
   let widthr = $widthr - (tar2 - txr1 - @SPACING@)
@@ -403,11 +424,8 @@ proc dolay::sweep::settle_body {vdd} {
   alter @vinr[pulse] = [ 0 @VDD@ @START@ @RAMP@ @RAMP@ $&widthr 1 ]
   alter @vinf[pulse] = [ @VDD@ 0 @START@ @RAMP@ @RAMP@ $&widthf 1 ]
 @NEXT@
-  meas tran txr1 when v(xr)=@HALF@ rise=1
-  meas tran tar2 when v(ar)=@HALF@ fall=1
+@PLACED@
   meas tran txr2 when v(xr)=@HALF@ fall=1
-  meas tran txf1 when v(xf)=@HALF@ fall=1
-  meas tran taf2 when v(af)=@HALF@ rise=1
   meas tran txf2 when v(xf)=@HALF@ rise=1
   let gapr = (tar2 - txr1) * 1e9
   let gapf = (taf2 - txf1) * 1e9
