@@ -266,7 +266,9 @@ pairs on A and X that the plan gives.
        and through the switch the virtual rail in use, at their rails.
      - ``benches/settle.tcl`` on the extracted cell: 0.099% at tt and 0.156% at ss, both
        at code 8 fall-first. The hold devices release one inverter and one gate delay
-       after A moves, which lengthens every delay alike.
+       after A moves, which lengthens every delay alike. The fault ``weak_hold_gate``,
+       a G decoder with 0.42 um NMOS in layout and schematic, passes drc and lvs and
+       fails the row with 2.66% at ss.
    * - 3
      - At reltol 1e-4 the X crossing of the 26 ns fall of code 14 at ss moved by 5.6 ps
        when a later source edge moved, so the bench's correction of the A placement

@@ -99,8 +99,11 @@ The bench gave the figures below at commit ec92e34 (`signoff run signoff/dolay.t
 | tt | 0.099 | 8, fall-first | 0.717/1.917 | 0.986/2.963 | 3.526/15.761 |
 | ss | 0.156 | 8, fall-first | 1.260/3.297 | 1.769/4.970 | 6.334/26.048 |
 
-`reports/spacing.md` gives the shortfall against the spacing of A edges on the schematic
-at code 11, with and without the completion path.
+The fault `weak_hold_gate` (`tests/faults/weak_hold_gate.patch`) draws the NMOS of the
+A inverter and of the G decoder at 0.42 um in both layout and schematic. drc and lvs
+still pass, and signoff's fault run shows the row failing, because the late PMOS hold
+gave 2.66% at ss (0.26% at tt). `reports/spacing.md` gives the shortfall against the
+spacing of A edges on the schematic at code 11, with and without the completion path.
 
 ## 5. Pins
 
