@@ -28,9 +28,10 @@ namespace eval dolay::complete {
 #   NOR                  H from N and IB
 #   hold devices         two fingers each, G on the PMOS, H on the NMOS
 #
-# The input gate is left for the cell to reach with a poly bar; N arrives on
-# the met1 track at node_track. Returns a dict: input (x of the input gate),
-# node (x of the N pad on the track), right (last column).
+# The input gate is left for the cell to reach with a poly bar, and N is
+# joined on the met1 track at node_track. Returns a dict: input (x of the
+# input gate), node_pad and node (x of the first and last N contact on the
+# track) and contact (x of the G and H contacts right of the block).
 proc dolay::complete::gates {prefix x} {
     variable gate_pwidth
     variable gate_pcentre
@@ -64,9 +65,8 @@ proc dolay::complete::gates {prefix x} {
     }
 
     # rails
-    dolay::wire::rect locali [expr {$rail1 - 0.085}] $gate_pcentre [expr {$rail1 + 0.085}] 2.72
-    dolay::wire::rect locali [expr {$rail1 - 0.085}] 0.0 [expr {$rail1 + 0.085}] $gate_ncentre
-    dolay::wire::rect locali [expr {$rail2 - 0.085}] $gate_pcentre [expr {$rail2 + 0.085}] 2.72
+    tie $rail1 $gate_pcentre $gate_ncentre
+    tie $rail2 $gate_pcentre ""
 
     # IB: output column to the NAND gate below the G jog
     set ib_y 1.25
@@ -84,7 +84,6 @@ proc dolay::complete::gates {prefix x} {
     # G: PMOS drains in the middle column, NMOS series end on the right
     jog $g_p $gate_pcentre $rail2 $gate_ncentre 1.71
     dolay::wire::mcon $rail2 $hold_track h
-    set g_start $rail2
 
     # N bar from the NAND gate to a pad between the NAND and the NOR
     set bar {1.17 1.32}
@@ -116,14 +115,12 @@ proc dolay::complete::gates {prefix x} {
     dolay::wire::rect poly $pad $y1 [expr {$nor_node + 0.075}] $y2
 
     # rails
-    dolay::wire::rect locali [expr {$h_p - 0.085}] 0.0 [expr {$h_p + 0.085}] $nor_ncentre
-    dolay::wire::rect locali [expr {$rail3 - 0.085}] $nor_pcentre [expr {$rail3 + 0.085}] 2.72
-    dolay::wire::rect locali [expr {$rail3 - 0.085}] 0.0 [expr {$rail3 + 0.085}] $nor_ncentre
+    tie $h_p "" $nor_ncentre
+    tie $rail3 $nor_pcentre $nor_ncentre
 
     # H: PMOS series end on the left, NMOS drains in the middle
     jog $h_p $nor_pcentre $h_n $nor_ncentre 1.135
     dolay::wire::mcon $h_n $release_track h
-    set h_start $h_n
 
     # IB pad right of the NOR, on its met1 track
     set ib_pad [expr {$rail3 + 0.42}]
@@ -143,10 +140,8 @@ proc dolay::complete::gates {prefix x} {
     dolay::place::strip nfet $nor_nwidth $x $nor_ncentre \
         [list MN${prefix}N0 0.15 MN${prefix}N1 0.15]
     lassign $columns rail4 node rail5
-    foreach column [list $rail4 $rail5] {
-        dolay::wire::rect locali [expr {$column - 0.085}] $nor_pcentre [expr {$column + 0.085}] 2.72
-        dolay::wire::rect locali [expr {$column - 0.085}] 0.0 [expr {$column + 0.085}] $nor_ncentre
-    }
+    tie $rail4 $nor_pcentre $nor_ncentre
+    tie $rail5 $nor_pcentre $nor_ncentre
     dolay::wire::rect locali [expr {$node - 0.085}] $nor_ncentre \
                              [expr {$node + 0.085}] $nor_pcentre
     dolay::wire::mcon $node $node_track
@@ -160,11 +155,11 @@ proc dolay::complete::gates {prefix x} {
 
     # G and H tracks to their contacts
     dolay::wire::mcon $contact 1.41 h
-    dolay::wire::rect metal1 $g_start [expr {$hold_track - 0.07}] [expr {$contact + 0.145}] \
+    dolay::wire::rect metal1 $rail2 [expr {$hold_track - 0.07}] [expr {$contact + 0.145}] \
                              [expr {$hold_track + 0.07}]
     dolay::wire::rect metal1 [expr {$contact - 0.145}] $hold_track [expr {$contact + 0.145}] 1.41
     dolay::wire::mcon $contact 0.73 h
-    dolay::wire::rect metal1 $h_start [expr {$release_track - 0.07}] [expr {$contact + 0.145}] \
+    dolay::wire::rect metal1 $h_n [expr {$release_track - 0.07}] [expr {$contact + 0.145}] \
                              [expr {$release_track + 0.07}]
     dolay::wire::rect metal1 [expr {$contact - 0.145}] $release_track [expr {$contact + 0.145}] 0.73
 
@@ -172,7 +167,18 @@ proc dolay::complete::gates {prefix x} {
     dolay::wire::rect metal1 [expr {$pad - 0.115}] [expr {$node_track - 0.145}] \
                              [expr {$node + 0.115}] [expr {$node_track + 0.145}]
 
-    return [dict create input $input node_pad $pad node $node right $rail5 contact $contact]
+    return [dict create input $input node_pad $pad node $node contact $contact]
+}
+
+# li1 from a column's PMOS contact up to VPWR and from its NMOS contact down
+# to VGND; an empty centre leaves that side alone
+proc dolay::complete::tie {column pcentre ncentre} {
+    if {$pcentre ne ""} {
+        dolay::wire::rect locali [expr {$column - 0.085}] $pcentre [expr {$column + 0.085}] 2.72
+    }
+    if {$ncentre ne ""} {
+        dolay::wire::rect locali [expr {$column - 0.085}] 0.0 [expr {$column + 0.085}] $ncentre
+    }
 }
 
 # li1 from a PMOS column down to y, across and down to an NMOS column
