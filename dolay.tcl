@@ -18,12 +18,24 @@ foreach part {row place wire complete views sweep models} {
 namespace eval dolay::recipe {
     variable width ""
     variable pins {}
+    variable ties {}
 }
 
+# The tap gap budget and the tie rules are checked once the recipe has run
 proc dolay::recipe::width {value} {
     variable width
-    dolay::row::check_width $value
+    dolay::row::sites $value
     set width $value
+}
+
+# Well tie column with its left edge at x. Returns the span of x that device
+# diffusion must keep out of.
+proc dolay::recipe::tie {x} {
+    variable ties
+    dolay::row::columns [concat $ties [list $x]]
+    lappend ties $x
+    dolay::row::tie $x
+    return [dolay::row::keepout $x]
 }
 
 # Signal pin as a li1 strip on an x track
@@ -111,6 +123,7 @@ proc dolay::draw {cell recipe cdl out} {
     set ports [views::ports $cdl $cell]
     set recipe::width ""
     set recipe::pins {}
+    set recipe::ties {}
     wire::reset [dict keys $ports]
 
     catch {cellname delete $cell}
@@ -129,6 +142,8 @@ proc dolay::draw {cell recipe cdl out} {
     if {$recipe::width eq ""} {
         error "[file tail $recipe] sets no width"
     }
+    row::check_width $recipe::width [expr {![llength $recipe::ties]}]
+    row::check_ties $recipe::width $recipe::ties
 
     # flatten so that one GDS structure holds the whole cell
     select top cell
@@ -137,9 +152,10 @@ proc dolay::draw {cell recipe cdl out} {
     cellname delete ${cell}__draw
     snap internal
 
-    row::draw $recipe::width
+    row::check_clear $recipe::ties
+    row::draw $recipe::width $recipe::ties
     views::pins $ports $recipe::pins
-    views::write $cell $out
+    views::write $cell $out $recipe::ties
     views::check_lef $cell [file join $out lef $cell.lef] $ports
 }
 

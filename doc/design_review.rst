@@ -29,9 +29,13 @@ not exist yet says so, and its item stands in ``signoff/pending``.
      - high
      - Tapless cells are at most 27.14 um (59 sites). Wider cells carry their own ties
        at most 14 um apart and are placed before ``tapcell``.
-     - ``tests/row.test`` (row-budget-1 to 3: 27.14 um passes, 27.60 um fails) and
-       ``tests/build.test`` (build-CELL-2: each drawn cell's LEF width against the
-       budget; dlcs1_1 is 27.14 um, the whole budget). The routed block does not exist yet.
+     - ``tests/row.test`` (row-budget-1 to 3: 27.14 um passes, 27.60 um fails;
+       row-ties-gap-1 and 2: ties 13.80 um apart pass, 14.26 um fail; row-ties-reach-1
+       to 3: 6.67 um from an edge passes, 7.13 um fails) and ``tests/build.test``
+       (build-CELL-2: each drawn cell's LEF width against the budget or its ties, read
+       from its .mag; dlcs1_1 is 27.14 um, the whole budget; build-tied-1 builds a
+       29.90 um cell with four ties; build-tiegap-1 and build-wide-1 fail). The routed
+       block does not exist yet.
    * - 2
      - CI can't finish within 60 minutes on two cores when ``make`` alone takes the hour.
      - high

@@ -7,18 +7,48 @@ namespace eval dolay::row {
     variable site        0.46
     variable tapless_max 27.14
 
-    # Layer      x from    x to      y from   y to
+    # Ties: centre to centre, and either cell edge to the nearest tie centre
+    variable tie_pitch   14.0
+    variable tie_reach   7.0
+
+    # Device diffusion to the edge of a tie column. Beside each diffusion
+    # row the column carries the opposite implant, which n/psd.7 keeps 0.13 um
+    # off. Neither DRC deck checks that rule, so the build does (check_clear).
+    variable tie_clear   0.13
+
+    # Layer      x from    x to      y from   y to     in a tie column
     variable bands {
-        boundary   0        W         0        2.72
-        areaid_sc  0        W         0        2.72
-        met1_vgnd  0        W        -0.24     0.24
-        met1_vpwr  0        W         2.48     2.96
-        li1_vgnd   0        W        -0.085    0.085
-        li1_vpwr   0        W         2.635    2.805
-        nwell     -0.19     W+0.19    1.305    2.91
-        psdm       0        W         1.355    2.91
-        nsdm       0        W        -0.19     1.015
-        hvtp       0        W         1.25     2.72
+        boundary   0        W         0        2.72     keep
+        areaid_sc  0        W         0        2.72     keep
+        met1_vgnd  0        W        -0.24     0.24     keep
+        met1_vpwr  0        W         2.48     2.96     keep
+        li1_vgnd   0        W        -0.085    0.085    keep
+        li1_vpwr   0        W         2.635    2.805    keep
+        nwell     -0.19     W+0.19    1.305    2.91     keep
+        psdm       0        W         1.355    2.91     cut
+        nsdm       0        W        -0.19     1.015    cut
+        hvtp       0        W         1.25     2.72     keep
+    }
+
+    # Tie column, x from its left edge. Its implants keep the row's own in
+    # the 0.19 um strips along the top and bottom edges, which the flipped
+    # row beyond shares, and stand 0.38 um off the band of their own kind.
+    # Each tap ends 0.13 um short of the opposite implant (n/psd.7).
+    # hvtp runs on over the ntap, as in the kit's tap cells, because a cut
+    # meets the cut of a tie one site over in the next row corner to corner.
+    # Layer          x from   x to     y from   y to
+    variable tie_shapes {
+        nsdm          0        0.46    -0.19     0.19
+        psdm          0        0.46     0.19     0.975
+        nsdm          0        0.46     1.395    2.53
+        psdm          0        0.46     2.53     2.91
+        nsubdiff      0.145    0.315    1.52     2.40
+        locali        0.145    0.315    1.56     2.72
+        nsubdiffcont  0.145    0.315    1.64     1.81
+        nsubdiffcont  0.145    0.315    2.11     2.28
+        psubdiff      0.145    0.315    0.32     0.85
+        locali        0.145    0.315    0        0.75
+        psubdiffcont  0.145    0.315    0.50     0.67
     }
 }
 
@@ -30,13 +60,39 @@ proc dolay::row::um {value} {
     return [expr {round($value * 200.0)}]
 }
 
-proc dolay::row::edges {width} {
+# Band boxes of the template as layer box pairs. A band that a tie column
+# cuts comes in pieces left to right, followed by the implant of each column.
+proc dolay::row::edges {width {ties {}}} {
     variable bands
+    variable site
+    variable tie_shapes
+    set columns [lsort -integer [lmap x $ties {um $x}]]
     set result {}
-    foreach {layer x1 x2 y1 y2} $bands {
+    foreach {layer x1 x2 y1 y2 column} $bands {
         set x1 [expr [string map [list W $width] $x1]]
         set x2 [expr [string map [list W $width] $x2]]
-        lappend result $layer [list $x1 $y1 $x2 $y2]
+        if {$column eq "keep" || ![llength $columns]} {
+            lappend result $layer [list $x1 $y1 $x2 $y2]
+            continue
+        }
+
+        # pieces between the columns
+        set from [um $x1]
+        foreach left [concat $columns [list [um $x2]]] {
+            if {$left > $from} {
+                lappend result $layer [list [expr {$from / 200.0}] $y1 [expr {$left / 200.0}] $y2]
+            }
+            set from [expr {max($from, $left + [um $site])}]
+        }
+
+        # implant of each column
+        foreach left $columns {
+            foreach {kind from to bottom top} $tie_shapes {
+                if {$kind ne $layer} continue
+                lappend result $layer [list [expr {($left + [um $from]) / 200.0}] $bottom \
+                                            [expr {($left + [um $to]) / 200.0}] $top]
+            }
+        }
     }
     return $result
 }
@@ -65,12 +121,100 @@ proc dolay::row::check_width {width {tapless 1}} {
 }
 
 #-----------------------------------------------------------------------------
+# Tie columns
+#-----------------------------------------------------------------------------
+
+# Left edges of tie columns in grid units, sorted, each on the site grid and
+# none overlapping another
+proc dolay::row::columns {ties} {
+    variable site
+    set pitch [um $site]
+    set result {}
+    foreach x $ties {
+        if {![string is double -strict $x]} {
+            error "tie has '$x' where a number in um belongs"
+        }
+        set left [um $x]
+        if {abs($left / 200.0 - $x) > 1e-9 || $left % $pitch != 0} {
+            error "tie at x $x um is off the $site um site grid"
+        }
+        if {$left < 0} {
+            error "tie at x $x um lies left of the cell"
+        }
+        foreach other $result {
+            if {abs($left - $other) < $pitch} {
+                error "tie at x $x um overlaps the tie at x [expr {$other / 200.0}] um"
+            }
+        }
+        lappend result $left
+    }
+    return [lsort -integer $result]
+}
+
+# Span of x that device diffusion must keep out of around the tie at x
+proc dolay::row::keepout {x} {
+    variable site
+    variable tie_clear
+    set left [lindex [columns [list $x]] 0]
+    return [list [expr {($left - [um $tie_clear]) / 200.0}] \
+                 [expr {($left + [um $site] + [um $tie_clear]) / 200.0}]]
+}
+
+# Ties of a cell against its width: every column inside the cell, no more
+# than tie_pitch between centres and no more than tie_reach from either edge
+# to the nearest centre. Returns the left edges in um, sorted.
+proc dolay::row::check_ties {width ties} {
+    variable site
+    variable tie_pitch
+    variable tie_reach
+    sites $width
+    set columns [columns $ties]
+    if {![llength $columns]} {
+        return {}
+    }
+    set right [um $width]
+    set pitch [um $site]
+    set half [expr {$pitch / 2}]
+
+    foreach left $columns {
+        if {$left + $pitch > $right} {
+            error "tie at x [expr {$left / 200.0}] um runs past the right edge of the $width um cell"
+        }
+    }
+
+    set first [expr {[lindex $columns 0] + $half}]
+    if {$first > [um $tie_reach]} {
+        error "first tie at x [expr {[lindex $columns 0] / 200.0}] um has its centre\
+               [expr {$first / 200.0}] um from the left edge, over the $tie_reach um reach"
+    }
+    set last [expr {$right - [lindex $columns end] - $half}]
+    if {$last > [um $tie_reach]} {
+        error "last tie at x [expr {[lindex $columns end] / 200.0}] um has its centre\
+               [expr {$last / 200.0}] um from the right edge, over the $tie_reach um reach"
+    }
+    foreach left [lrange $columns 0 end-1] next [lrange $columns 1 end] {
+        if {$next - $left > [um $tie_pitch]} {
+            error "ties at x [expr {$left / 200.0}] and [expr {$next / 200.0}] um are\
+                   [expr {($next - $left) / 200.0}] um apart centre to centre, over the\
+                   $tie_pitch um pitch"
+        }
+    }
+    return [lmap left $columns {expr {$left / 200.0}}]
+}
+
+#-----------------------------------------------------------------------------
 # Drawing (Magic)
 #-----------------------------------------------------------------------------
 
-proc dolay::row::draw {width} {
+proc dolay::row::draw {width {ties {}}} {
     variable height
-    array set edge [edges $width]
+    set shapes {}
+    foreach {layer box} [edges $width $ties] {
+        dict lappend shapes $layer $box
+    }
+    foreach layer {nwell met1_vgnd met1_vpwr li1_vgnd li1_vpwr} {
+        set edge($layer) [lindex [dict get $shapes $layer] 0]
+    }
     set w [um $width]
     set h [um $height]
 
@@ -94,9 +238,11 @@ proc dolay::row::draw {width} {
 
     # implants and markers go out through Magic's mask hints
     foreach {layer hint} {psdm PSDM nsdm NSDM hvtp HVTP areaid_sc STDCELL} {
-        set box {}
-        foreach value $edge($layer) { lappend box [um $value] }
-        property MASKHINTS_$hint $box
+        set boxes {}
+        foreach box [dict get $shapes $layer] {
+            foreach value $box { lappend boxes [um $value] }
+        }
+        property MASKHINTS_$hint $boxes
     }
     property FIXED_BBOX "0 0 $w $h"
     property LEFclass CORE
@@ -108,4 +254,55 @@ proc dolay::row::draw {width} {
     dolay::wire::pin VPWR metal1 {*}$edge(met1_vpwr) inout power abutment
     dolay::wire::pin VNB  pwell  0.145 -0.085 0.315 0.085 inout ground
     dolay::wire::pin VPB  nwell  0.145 2.635 0.315 2.805 inout power
+}
+
+# Taps and their li1 of the tie column at x. The implants come with the
+# bands in draw.
+proc dolay::row::tie {x} {
+    variable tie_shapes
+    foreach {layer from to bottom top} $tie_shapes {
+        if {$layer in {nsdm psdm}} continue
+        dolay::wire::rect $layer [expr {$x + $from}] $bottom [expr {$x + $to}] $top
+    }
+}
+
+# Tie contacts lifted (their tap and li1 left in place) or put back
+proc dolay::row::contacts {ties action} {
+    variable tie_shapes
+    set residues {nsubdiffcont nsubdiff psubdiffcont psubdiff}
+    foreach x $ties {
+        foreach {layer from to bottom top} $tie_shapes {
+            if {![dict exists $residues $layer]} continue
+            set box [list [expr {$x + $from}] $bottom [expr {$x + $to}] $top]
+            if {$action eq "lift"} {
+                box values {*}[lmap value $box {um $value}]
+                erase $layer
+                dolay::wire::rect [dict get $residues $layer] {*}$box
+                dolay::wire::rect locali {*}$box
+            } else {
+                dolay::wire::rect $layer {*}$box
+            }
+        }
+    }
+}
+
+# Device diffusion within tie_clear of a tie column fails
+proc dolay::row::check_clear {ties} {
+    variable height
+    variable tie_clear
+    foreach x $ties {
+        lassign [keepout $x] from to
+        box values [um $from] 0 [um $to] [um $height]
+        select clear
+        select area allnactivenontap,allpactivenontap
+        set found [lindex [what -list] 0]
+        set bbox [select bbox]
+        select clear
+        if {[llength $found]} {
+            lassign $bbox x1 y1 x2 y2
+            error "device diffusion ([join [lsort -unique [lmap item $found {lindex $item 0}]] {, }])\
+                   at x [expr {$x1 / 200.0}] to [expr {$x2 / 200.0}] um comes within $tie_clear um\
+                   of the tie column at x $x um"
+        }
+    }
 }

@@ -199,6 +199,62 @@ test build-lef-6 {LEF that was not written fails} -setup {
 } -returnCodes error -match glob -result {LEF */absent.lef was not written}
 
 #-----------------------------------------------------------------------------
+# Well ties
+#-----------------------------------------------------------------------------
+
+# Left edges of the tie columns of a built cell, from the ntap contacts of
+# its .mag
+proc mag_ties {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^magscale 1 2$} $text]} {
+        error "$path is not drawn on the 5 nm grid"
+    }
+    foreach {layer from to bottom top} $dolay::row::tie_shapes {
+        if {$layer eq "nsubdiffcont"} { set inset [dolay::row::um $from] }
+    }
+    set columns {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            set inside [expr {$layer eq "nsubdiffcont"}]
+        } elseif {$inside && [regexp {^rect (-?\d+) } $line -> x]} {
+            lappend columns [expr {($x - $inset) / 200.0}]
+        }
+    }
+    return [lsort -real -unique $columns]
+}
+
+test build-tied-1 {inverters between four ties build every view with every pin} -setup {
+    file delete -force $out/tied
+    stale $out/tied tied_1
+} -body {
+    lassign [magic_build tied_1 DOLAY_CELLS_DIR $cases DOLAY_OUT $out/tied] status output
+    set ports [dolay::views::ports [file join $cases tied_1.cdl] tied_1]
+    list $status [llength [views $out/tied tied_1]] \
+        [lsort [dolay::views::check_lef tied_1 $out/tied/lef/tied_1.lef $ports]] \
+        [mag_ties $out/tied/mag/tied_1.mag] [lef_size $out/tied/lef/tied_1.lef]
+} -result {0 3 {A VGND VNB VPB VPWR X} {0.0 9.66 19.32 29.44} {29.900 2.720}}
+
+# Case, and the part of the message that follows "failed: "
+foreach {name cell message} {
+    tiegap-1     tiegap_1     {ties at x 0.0 and 14.26 um are 14.26 um apart centre to centre, over the 14.0 um pitch}
+    tieclose-1   tieclose_1   {device diffusion (ndiff) at x 2.17 to 2.175 um comes within 0.13 um of the tie column at x 2.30 um}
+    tietwin-1    tietwin_1    {tietwin_1.tcl line 7: tie at x 2.30 um overlaps the tie at x 2.3 um}
+    tiegarbled-1 tiegarbled_1 {tiegarbled_1.tcl line 6: tie has '2.3O' where a number in um belongs}
+    wide-1       wide_1       {dolay: tapless cell of 27.60 um exceeds the 27.14 um tap gap budget}
+} {
+    test build-$name "$cell fails on its ties or width and leaves no view" -setup {
+        file delete -force $out/$name
+        stale $out/$name $cell
+    } -body {
+        lassign [magic_build $cell DOLAY_CELLS_DIR $cases DOLAY_OUT $out/$name] status output
+        list $status [string match "*build of $cell failed: $message*" $output] [views $out/$name $cell]
+    } -result {1 1 {}}
+}
+
+#-----------------------------------------------------------------------------
 # Drawn cells
 #-----------------------------------------------------------------------------
 
@@ -212,9 +268,11 @@ foreach recipe [lsort [glob -directory [file join $root cells] *.tcl]] {
         list $status [llength [views $out/cells $cell]]
     } -result {0 3}
 
-    test build-$cell-2 "$cell fits the row and the tap gap" -body {
+    test build-$cell-2 "$cell fits the row, and the tap gap or its own ties" -body {
         lassign [lef_size [file join $out cells lef $cell.lef]] width height
-        list [dolay::row::check_width $width] $height
+        set ties [mag_ties [file join $out cells mag $cell.mag]]
+        dolay::row::check_ties $width $ties
+        list [dolay::row::check_width $width [expr {![llength $ties]}]] $height
     } -match glob -result {* 2.720}
 }
 

@@ -160,7 +160,50 @@ at W 0.42 um for L 0.45 to 0.60 um, which would abort every ss run of the cell. 
 `tests/models.test` runs `op` on every device size a drawn cell uses at tt and ss, and
 shows the failing size.
 
-## 8. Open items
+## 8. Well ties
+
+A cell wider than 27.14 um (59 sites) carries its own well ties, since the block's tap
+cells can't reach its middle. The recipe command `tie X` draws a tie column in the site
+whose left edge is at X, on the 0.46 um site grid, at either cell edge or anywhere
+between. The column holds an ntap with li1 up to the VPWR rail and a ptap with li1 down
+to the VGND rail. The row's psdm and nsdm bands are drawn in pieces around each column,
+and the column carries nsdm over its ntap and psdm over its ptap. Along the top and
+bottom edges the column keeps the row's own implant in the 0.19 um strips that the
+flipped row beyond shares, and hvtp runs on over the column, as in the kit's tap cells.
+The cell edges therefore stay as the row table gives them.
+
+The shapes of a column are listed in the following table, with x from its left edge.
+
+| Shape | x (um) | y (um) |
+|---|---|---|
+| nsdm | 0 to 0.46 | -0.19 to 0.19 and 1.395 to 2.53 |
+| psdm | 0 to 0.46 | 0.19 to 0.975 and 2.53 to 2.91 |
+| ntap | 0.145 to 0.315 | 1.52 to 2.40 |
+| ntap contacts | 0.145 to 0.315 | 1.64 to 1.81 and 2.11 to 2.28 |
+| li1 to VPWR | 0.145 to 0.315 | 1.56 to 2.72 |
+| ptap | 0.145 to 0.315 | 0.32 to 0.85 |
+| ptap contact | 0.145 to 0.315 | 0.50 to 0.67 |
+| li1 to VGND | 0.145 to 0.315 | 0 to 0.75 |
+
+An li1 wire may cross the column between y 0.92 and 1.39 um. The build checks the ties
+of a cell against the rules in the following table and fails with the rule named.
+
+| Rule | Limit |
+|---|---|
+| Width of a cell without ties | at most 27.14 um |
+| Tie centre to tie centre | at most 14 um (13.80 um on the site grid) |
+| Cell edge to the nearest tie centre | at most 7 um (6.67 um on the site grid) |
+| Device diffusion to a tie column | at least 0.13 um (`dolay::row::tie_clear`) |
+| Tie column | on the site grid, inside the cell, clear of every other column |
+
+The clearance comes from n/psd.7, which keeps an implant 0.13 um from diffusion of the
+opposite kind. Neither Magic's rules nor the KLayout deck check it, so the build looks
+for device diffusion in the span that `tie` returns. A tie joins VPB to VPWR and VNB to
+VGND, and Magic's LEF writer gives ports on one net a single PIN. The LEF is therefore
+written with the tie contacts lifted, and keeps all four supply pins. LVS sees the same
+joins, so the schematic of a tied cell must make them too.
+
+## 9. Open items
 
 `signoff/pending` holds every open item, one row with its reason. It holds the cells,
 views, benches, faults and specification rows that are not built yet. No release is cut
