@@ -65,6 +65,12 @@ proc dolay::recipe::rect    {args} { dolay::wire::rect {*}$args }
 proc dolay::recipe::polycon {args} { dolay::wire::polycon {*}$args }
 proc dolay::recipe::mcon    {args} { dolay::wire::mcon {*}$args }
 proc dolay::recipe::completion {args} { dolay::complete::gates {*}$args }
+proc dolay::recipe::flip    {args} { dolay::wire::flip {*}$args }
+
+# Body drawn as its mirror image about x = at
+proc dolay::recipe::mirrored {at body} {
+    tailcall dolay::wire::mirrored $at $body
+}
 
 #-----------------------------------------------------------------------------
 # Build
@@ -153,9 +159,10 @@ proc dolay::draw {cell recipe cdl out} {
     snap internal
 
     row::check_clear $recipe::ties
+    row::check_supplies [dict keys $ports] $recipe::ties
     row::draw $recipe::width $recipe::ties
     views::pins $ports $recipe::pins
-    views::write $cell $out $recipe::ties
+    views::write $cell $out
     views::check_lef $cell [file join $out lef $cell.lef] $ports
 }
 

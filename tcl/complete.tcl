@@ -3,15 +3,18 @@
 #-----------------------------------------------------------------------------
 
 namespace eval dolay::complete {
-    # Diffusion          width   centre
-    variable gate_pwidth  0.45
-    variable gate_pcentre 2.22
-    variable gate_nwidth  0.69
-    variable gate_ncentre 0.62
-    variable nor_pwidth   0.95
-    variable nor_pcentre  1.96
-    variable nor_nwidth   0.5
-    variable nor_ncentre  0.525
+    # Widest drawn device of each group; the diffusion keeps its rail-side
+    # edge, so a narrower device only moves away from the routing
+    variable widths {
+        gate_p  0.45
+        gate_n  0.69
+        nor_p   0.95
+        nor_n   0.5
+        hold_p  0.95
+        hold_n  0.5
+    }
+    variable ptop   {gate 2.445 nor 2.435 hold 2.435}
+    variable nbase  0.275
 
     # met1 tracks (y)
     variable node_track   2.17
@@ -29,22 +32,37 @@ namespace eval dolay::complete {
 #   hold devices         two fingers each, G on the PMOS, H on the NMOS
 #
 # The input gate is left for the cell to reach with a poly bar, and N is
-# joined on the met1 track at node_track. Returns a dict: input (x of the
-# input gate), node_pad and node (x of the first and last N contact on the
-# track) and contact (x of the G and H contacts right of the block).
-proc dolay::complete::gates {prefix x} {
-    variable gate_pwidth
-    variable gate_pcentre
-    variable gate_nwidth
-    variable gate_ncentre
-    variable nor_pwidth
-    variable nor_pcentre
-    variable nor_nwidth
-    variable nor_ncentre
+# joined on the met1 track at node_track. sizes may narrow any group of
+# widths. Returns a dict: input (x of the input gate), node_pad and node (x
+# of the first and last N contact on the track) and contact (x of the G and
+# H contacts right of the block).
+proc dolay::complete::gates {prefix x {sizes {}}} {
+    variable widths
+    variable ptop
+    variable nbase
     variable node_track
     variable hold_track
     variable inverse_track
     variable release_track
+
+    # diffusion widths and centres
+    set drawn $widths
+    dict for {group width} $sizes {
+        if {![dict exists $widths $group]} {
+            error "completion has no device group '$group' (groups: [dict keys $widths])"
+        }
+        if {![string is double -strict $width] || $width <= 0 ||
+            [dolay::row::um $width] > [dolay::row::um [dict get $widths $group]]} {
+            error "completion $group width '$width' is not a width up to [dict get $widths $group] um"
+        }
+        dict set drawn $group $width
+    }
+    foreach group {gate nor hold} {
+        set ${group}_pwidth  [dict get $drawn ${group}_p]
+        set ${group}_nwidth  [dict get $drawn ${group}_n]
+        set ${group}_pcentre [expr {[dict get $ptop $group] - [set ${group}_pwidth] / 2.0}]
+        set ${group}_ncentre [expr {$nbase + [set ${group}_nwidth] / 2.0}]
+    }
 
     #-------------------------------------------------------------------------
     # Inverter and NAND: IB | I | rail | IB | G | N | rail
@@ -135,18 +153,24 @@ proc dolay::complete::gates {prefix x} {
     #-------------------------------------------------------------------------
 
     set x [expr {$rail3 + 0.84}]
-    lassign [dolay::place::strip pfet $nor_pwidth $x $nor_pcentre \
+    lassign [dolay::place::strip pfet $hold_pwidth $x $hold_pcentre \
                  [list MP${prefix}P0 0.15 MP${prefix}P1 0.15]] columns gates
-    dolay::place::strip nfet $nor_nwidth $x $nor_ncentre \
+    dolay::place::strip nfet $hold_nwidth $x $hold_ncentre \
         [list MN${prefix}N0 0.15 MN${prefix}N1 0.15]
     lassign $columns rail4 node rail5
-    tie $rail4 $nor_pcentre $nor_ncentre
-    tie $rail5 $nor_pcentre $nor_ncentre
-    dolay::wire::rect locali [expr {$node - 0.085}] $nor_ncentre \
-                             [expr {$node + 0.085}] $nor_pcentre
+    tie $rail4 $hold_pcentre $hold_ncentre
+    tie $rail5 $hold_pcentre $hold_ncentre
+    dolay::wire::rect locali [expr {$node - 0.085}] $hold_ncentre \
+                             [expr {$node + 0.085}] $hold_pcentre
     dolay::wire::mcon $node $node_track
 
     # split gates: G bar above, H bar below, contacts beyond the last column
+    foreach gate $gates {
+        dolay::wire::rect poly [expr {$gate - 0.075}] 1.26 [expr {$gate + 0.075}] \
+                               [expr {$hold_pcentre - $hold_pwidth / 2.0}]
+        dolay::wire::rect poly [expr {$gate - 0.075}] [expr {$hold_ncentre + $hold_nwidth / 2.0}] \
+                               [expr {$gate + 0.075}] 1.00
+    }
     set contact [expr {$rail5 + 0.50}]
     dolay::wire::rect poly [expr {[lindex $gates 0] - 0.075}] 1.26 $contact 1.41
     dolay::wire::polycon $contact 1.41 h

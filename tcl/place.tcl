@@ -42,6 +42,7 @@ proc dolay::place::mos {name kind w l x y} {
     check $name $model $def $asked $layer
 
     set um dolay::row::um
+    set x [dolay::wire::flip $x]
     select cell $name
     lassign [box values] x1 y1 x2 y2
     move to [expr {[$um $x] - ($x2 - $x1) / 2}] [expr {[$um $y] - ($y2 - $y1) / 2}]

@@ -249,11 +249,35 @@ proc dolay::row::draw {width {ties {}}} {
     property LEFsite unithd
     property LEFsymmetry "X Y"
 
-    # rail and well pins
+    # rail pins, and well pins where no tie joins the wells to the rails
     dolay::wire::pin VGND metal1 {*}$edge(met1_vgnd) inout ground abutment
     dolay::wire::pin VPWR metal1 {*}$edge(met1_vpwr) inout power abutment
-    dolay::wire::pin VNB  pwell  0.145 -0.085 0.315 0.085 inout ground
-    dolay::wire::pin VPB  nwell  0.145 2.635 0.315 2.805 inout power
+    if {![llength $ties]} {
+        dolay::wire::pin VNB pwell 0.145 -0.085 0.315 0.085 inout ground
+        dolay::wire::pin VPB nwell 0.145 2.635 0.315 2.805 inout power
+    }
+}
+
+# Supply ports a schematic must have: a tie joins VPB to VPWR and VNB to
+# VGND, so a cell with ties has the rails alone, as the kit's tap cells do
+proc dolay::row::supplies {ties} {
+    if {[llength $ties]} {
+        return {VGND VPWR}
+    }
+    return {VGND VNB VPB VPWR}
+}
+
+proc dolay::row::check_supplies {ports ties} {
+    set wanted [supplies $ties]
+    set have {}
+    foreach name {VGND VNB VPB VPWR} {
+        if {$name in $ports} { lappend have $name }
+    }
+    if {$have ne $wanted} {
+        set kind [expr {[llength $ties] ? "with its own ties" : "without ties"}]
+        error "a cell $kind has the supply ports [join $wanted {, }], and its schematic has\
+               [expr {[llength $have] ? [join $have {, }] : "none"}]"
+    }
 }
 
 # Taps and their li1 of the tie column at x. The implants come with the
@@ -263,26 +287,6 @@ proc dolay::row::tie {x} {
     foreach {layer from to bottom top} $tie_shapes {
         if {$layer in {nsdm psdm}} continue
         dolay::wire::rect $layer [expr {$x + $from}] $bottom [expr {$x + $to}] $top
-    }
-}
-
-# Tie contacts lifted (their tap and li1 left in place) or put back
-proc dolay::row::contacts {ties action} {
-    variable tie_shapes
-    set residues {nsubdiffcont nsubdiff psubdiffcont psubdiff}
-    foreach x $ties {
-        foreach {layer from to bottom top} $tie_shapes {
-            if {![dict exists $residues $layer]} continue
-            set box [list [expr {$x + $from}] $bottom [expr {$x + $to}] $top]
-            if {$action eq "lift"} {
-                box values {*}[lmap value $box {um $value}]
-                erase $layer
-                dolay::wire::rect [dict get $residues $layer] {*}$box
-                dolay::wire::rect locali {*}$box
-            } else {
-                dolay::wire::rect $layer {*}$box
-            }
-        }
     }
 }
 

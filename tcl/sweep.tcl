@@ -203,6 +203,14 @@ proc dolay::sweep::deck {title header netlist cell vdd codes copies body} {
     set loaded [ports $kit $load]
     set rails  [list VPWR vdd VPB vdd VGND 0 VNB 0]
 
+    # a cell that ties its own wells has the rails alone
+    set supplies {}
+    foreach {name node} $rails {
+        if {[lsearch -nocase $ports $name] >= 0} {
+            lappend supplies $name $node
+        }
+    }
+
     set lines [list $title \
         ".include $header" \
         ".include $kit" \
@@ -225,7 +233,7 @@ proc dolay::sweep::deck {title header netlist cell vdd codes copies body} {
         lappend lines "" "* Testbench $suffix" "vin$suffix in$suffix 0 $source"
         lappend lines [instance xdriver$suffix $driver $buffer \
             [list A in$suffix X a$suffix {*}$rails]]
-        set nodes [list A a$suffix X x$suffix {*}$rails]
+        set nodes [list A a$suffix X x$suffix {*}$supplies]
         foreach bit $bits {
             lappend nodes $bit [string tolower $bit]
         }

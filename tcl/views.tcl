@@ -59,18 +59,12 @@ proc dolay::views::pins {ports pins} {
     }
 }
 
-proc dolay::views::write {cell out {ties {}}} {
+proc dolay::views::write {cell out} {
     foreach kind {mag gds lef} {
         file mkdir [file join $out $kind]
     }
     gds write [file join $out gds $cell.gds]
-
-    # Magic's LEF writer gives ports that share a net a single PIN, and a tie
-    # joins VPB to VPWR and VNB to VGND. The LEF is therefore written with the
-    # tie contacts lifted, to keep all four supply pins.
-    dolay::row::contacts $ties lift
     lef write [file join $out lef $cell.lef]
-    dolay::row::contacts $ties restore
     # save renames the cell after a path it is given, so it saves from the folder
     set here [pwd]
     cd [file join $out mag]

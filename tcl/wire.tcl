@@ -4,6 +4,7 @@
 
 namespace eval dolay::wire {
     variable port_order {}
+    variable axis       ""
 
     # Routing grid of the unithd row, in cell coordinates
     variable track_x      0.23
@@ -23,10 +24,36 @@ namespace eval dolay::wire {
 
 proc dolay::wire::rect {layer x1 y1 x2 y2} {
     set um dolay::row::um
+    set x1 [flip $x1]
+    set x2 [flip $x2]
     if {$x2 < $x1} { lassign [list $x2 $x1] x1 x2 }
     if {$y2 < $y1} { lassign [list $y2 $y1] y1 y2 }
     box values [$um $x1] [$um $y1] [$um $x2] [$um $y2]
     paint $layer
+}
+
+# Mirror image about x = axis of everything drawn by body, which runs in the
+# caller's scope. x values inside body stay in the unmirrored frame, so a
+# result of body is brought out with flip.
+proc dolay::wire::mirrored {at body} {
+    variable axis
+    if {$axis ne ""} {
+        error "mirrored drawing does not nest"
+    }
+    set axis $at
+    try {
+        uplevel 1 $body
+    } finally {
+        set axis ""
+    }
+}
+
+proc dolay::wire::flip {x} {
+    variable axis
+    if {$axis eq ""} {
+        return $x
+    }
+    return [expr {([dolay::row::um $axis] * 2 - [dolay::row::um $x]) / 200.0}]
 }
 
 #-----------------------------------------------------------------------------

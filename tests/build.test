@@ -235,7 +235,7 @@ test build-tied-1 {inverters between four ties build every view with every pin} 
     list $status [llength [views $out/tied tied_1]] \
         [lsort [dolay::views::check_lef tied_1 $out/tied/lef/tied_1.lef $ports]] \
         [mag_ties $out/tied/mag/tied_1.mag] [lef_size $out/tied/lef/tied_1.lef]
-} -result {0 3 {A VGND VNB VPB VPWR X} {0.0 9.66 19.32 29.44} {29.900 2.720}}
+} -result {0 3 {A VGND VPWR X} {0.0 9.66 19.32 29.44} {29.900 2.720}}
 
 # Case, and the part of the message that follows "failed: "
 foreach {name cell message} {
@@ -244,6 +244,8 @@ foreach {name cell message} {
     tietwin-1    tietwin_1    {tietwin_1.tcl line 7: tie at x 2.30 um overlaps the tie at x 2.3 um}
     tiegarbled-1 tiegarbled_1 {tiegarbled_1.tcl line 6: tie has '2.3O' where a number in um belongs}
     wide-1       wide_1       {dolay: tapless cell of 27.60 um exceeds the 27.14 um tap gap budget}
+    tiedwells-1  tiedwells_1  {a cell with its own ties has the supply ports VGND, VPWR, and its schematic has VGND, VNB, VPB, VPWR}
+    nowells-1    nowells_1    {a cell without ties has the supply ports VGND, VNB, VPB, VPWR, and its schematic has VGND, VPWR}
 } {
     test build-$name "$cell fails on its ties or width and leaves no view" -setup {
         file delete -force $out/$name

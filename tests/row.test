@@ -157,4 +157,28 @@ test row-ties-none-1 {cell without ties has none to check} -body {
     dolay::row::check_ties 27.14 {}
 } -result {}
 
+#-----------------------------------------------------------------------------
+# Supply ports
+#-----------------------------------------------------------------------------
+
+test row-supplies-1 {tapless cell keeps its well ports} -body {
+    dolay::row::check_supplies {A VGND VNB VPB VPWR X} {}
+} -result {}
+
+test row-supplies-2 {tied cell has the rails alone} -body {
+    dolay::row::check_supplies {A VGND VPWR X} {0.0 9.66}
+} -result {}
+
+test row-supplies-3 {tied cell with well ports fails} -body {
+    dolay::row::check_supplies {A VGND VNB VPB VPWR X} {0.0}
+} -returnCodes error -match glob -result {*with its own ties*VGND, VPWR*VGND, VNB, VPB, VPWR}
+
+test row-supplies-4 {tapless cell without well ports fails} -body {
+    dolay::row::check_supplies {A VGND VPWR X} {}
+} -returnCodes error -match glob -result {*without ties*VGND, VNB, VPB, VPWR*VGND, VPWR}
+
+test row-supplies-5 {tapless cell with one well port fails} -body {
+    dolay::row::check_supplies {A VGND VPB VPWR X} {}
+} -returnCodes error -match glob -result {*without ties*schematic has VGND, VPB, VPWR}
+
 cleanupTests

@@ -248,6 +248,15 @@ test settle-deck-1 {the deck includes header and netlist and wires the DUT by po
          [lsearch -inline $lines {*alter vs3*}]
 } -result {title 1 1 1 {xdutr xr vdd 0 s3 s2 s1 s0 ar 0 vdd dlcs1_1} {xloadr4 xr 0 0 vdd vdd yr4 sky130_fd_sc_hd__inv_1} {foreach code 3} {  alter vs3 dc = $&s3}}
 
+test settle-deck-2 {a cell that ties its own wells gets the rails alone} -body {
+    set header  [file join $cases settle_header.spice]
+    set netlist [file join $cases settle_tied.spice]
+    set deck [dolay::sweep::deck "title" $header $netlist tied_2 1.8 {1} \
+                  {{r "pulse(0 1.8 1n 50p 50p 1 2)"}} "  echo body"]
+    set lines [split $deck \n]
+    list [lsearch -inline $lines {xdutr *}] [lsearch -inline $lines {xdriverr *}]
+} -result {{xdutr xr vdd 0 s1 s0 ar tied_2} {xdriverr inr 0 0 vdd vdd ar sky130_fd_sc_hd__buf_1}}
+
 #-----------------------------------------------------------------------------
 # Runner
 #-----------------------------------------------------------------------------
