@@ -2,7 +2,8 @@
 .SUBCKT dldc4_1 A S0 S1 S2 S3 VGND VPWR X
 *.PININFO A:I S0:I S1:I S2:I S3:I VGND:I VPWR:I X:O
 * The cell ties its own wells, so the bodies are on the rails
-* Code inverters, shared by both CSIs; PMOS at 0.45 um to share the source strip
+* Code inverters, shared by both CSIs, minimum NMOS; PMOS at 0.45 um to share
+* the source strip
 MMNI3 SB3 S3 VGND VGND nfet_01v8 m=1 w=0.42 l=0.15
 MMPI3 SB3 S3 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMNI2 SB2 S2 VGND VGND nfet_01v8 m=1 w=0.42 l=0.15
@@ -31,50 +32,71 @@ MMN2S3 VN2 SB3 VGND VGND nfet_01v8 m=1 w=0.42 l=0.60
 MMN2S2 VN2 SB2 VGND VGND nfet_01v8 m=1 w=0.42 l=1.20
 MMN2S1 VN2 SB1 VGND VGND nfet_01v8 m=1 w=0.42 l=2.40
 MMN2S0 VN2 SB0 VGND VGND nfet_01v8 m=1 w=0.42 l=4.80
-* IV1 and IV2, equal drivers of the CSI switches
-MMPV1 A1 A VPWR VPWR pfet_01v8_hvt m=1 w=0.84 l=0.15
-MMNV1 A1 A VGND VGND nfet_01v8 m=1 w=0.42 l=0.15
-MMPV2 C1 B1 VPWR VPWR pfet_01v8_hvt m=1 w=0.84 l=0.15
-MMNV2 C1 B1 VGND VGND nfet_01v8 m=1 w=0.42 l=0.15
+* IV1 and IV2, equal drivers of the CSI switches. Balance: IV2 switches on the
+* slow edge of B1, so its rise of C1 lags its fall; two 0.95 um PMOS fingers
+* over a 0.45 um NMOS bring the rise of X within 1.5% of its fall at code 0
+MMPV1 A1 A VPWR VPWR pfet_01v8_hvt m=2 w=0.95 l=0.15
+MMNV1 A1 A VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
+MMPV2 C1 B1 VPWR VPWR pfet_01v8_hvt m=2 w=0.95 l=0.15
+MMNV2 C1 B1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
+* Virtual rail clamps: each rail is held at its supply while its switch is
+* open, gated by the input of the driver of that switch, so a clamp lets go
+* one driver delay before the switch closes. Without them, the charge that the
+* opening switch leaves on the rail, with one long source on, shortened the
+* next edge at code 14 by 2.8% at tt. Widths of the driver strips they share
+MMRP1 VP1 A VPWR VPWR pfet_01v8_hvt m=1 w=0.95 l=0.15
+MMRN1 VN1 A VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
+MMRP2 VP2 B1 VPWR VPWR pfet_01v8_hvt m=1 w=0.95 l=0.15
+MMRN2 VN2 B1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 * CSI switches, minimum size so that the sources set the current
 MMPS1 N1 A1 VP1 VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMNS1 N1 A1 VN1 VGND nfet_01v8 m=1 w=0.42 l=0.15
 MMPS2 N2 C1 VP2 VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMNS2 N2 C1 VN2 VGND nfet_01v8 m=1 w=0.42 l=0.15
-* Shunt capacitors on N1 and N2
-MMCN1 VGND N1 VGND VGND nfet_01v8 m=1 w=0.42 l=0.30
-MMCP1 VPWR N1 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.50
-MMCN2 VGND N2 VGND VGND nfet_01v8 m=1 w=0.42 l=0.30
-MMCP2 VPWR N2 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.50
-* Completion path on N1, AB1 = !A1
+* Shunt capacitors on N1 and N2, one of each kind so that one is in inversion
+* at the start of either edge. Range: the PMOS length sets code 0 to 0.94 ns
+* at tt on the schematic and code 14 to 6.0 ns; a larger capacitor lets the
+* charge in the channels of the long sources, shared into the node when a
+* switch closes, move the delay less, but code 0 passes 1.0 ns
+MMCN1 VGND N1 VGND VGND nfet_01v8 m=1 w=0.55 l=0.50
+MMCP1 VPWR N1 VPWR VPWR pfet_01v8_hvt m=1 w=0.95 l=0.60
+MMCN2 VGND N2 VGND VGND nfet_01v8 m=1 w=0.55 l=0.50
+MMCP2 VPWR N2 VPWR VPWR pfet_01v8_hvt m=1 w=0.95 l=0.60
+* Completion path on N1, AB1 = !A1, as on dlcs1_1 (G = !(AB1 & N1) on the
+* PMOS hold, H = !(AB1 | N1) on the NMOS hold). Settle: the next edge of N1
+* comes at least one CSI2 delay after X, so the gates and holds are at or
+* near minimum width, which adds the least to N1; the NOR PMOS at 0.60 um
+* keeps its threshold above the NAND's
 MMP1IB AB1 A1 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
-MMN1IB AB1 A1 VGND VGND nfet_01v8 m=1 w=0.42 l=0.15
+MMN1IB AB1 A1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMPG1B G1 AB1 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMPG1N G1 N1 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
-MMNG1B GM1 AB1 VGND VGND nfet_01v8 m=1 w=0.42 l=0.15
-MMNG1N G1 N1 GM1 VGND nfet_01v8 m=1 w=0.42 l=0.15
-MMPH1B HM1 AB1 VPWR VPWR pfet_01v8_hvt m=1 w=0.50 l=0.15
-MMPH1N H1 N1 HM1 VPWR pfet_01v8_hvt m=1 w=0.50 l=0.15
-MMNH1N H1 N1 VGND VGND nfet_01v8 m=1 w=0.42 l=0.15
-MMNH1B H1 AB1 VGND VGND nfet_01v8 m=1 w=0.42 l=0.15
+MMNG1B GM1 AB1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
+MMNG1N G1 N1 GM1 VGND nfet_01v8 m=1 w=0.45 l=0.15
+MMPH1B HM1 AB1 VPWR VPWR pfet_01v8_hvt m=1 w=0.60 l=0.15
+MMPH1N H1 N1 HM1 VPWR pfet_01v8_hvt m=1 w=0.60 l=0.15
+MMNH1N H1 N1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
+MMNH1B H1 AB1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMPC1 N1 G1 VPWR VPWR pfet_01v8_hvt m=2 w=0.45 l=0.15
-MMNC1 N1 H1 VGND VGND nfet_01v8 m=2 w=0.42 l=0.15
-* IV0 and IV3, equal loads of N1 and N2
-MMPV0 B1 N1 VPWR VPWR pfet_01v8_hvt m=1 w=0.95 l=0.15
+MMNC1 N1 H1 VGND VGND nfet_01v8 m=2 w=0.45 l=0.15
+* IV0 and IV3, equal loads of N1 and N2. Balance: IV3 drives the output load
+* and the hvt PMOS is the weaker side, so two 0.95 um PMOS fingers over a
+* minimum NMOS keep the rise and fall of X together at every code
+MMPV0 B1 N1 VPWR VPWR pfet_01v8_hvt m=2 w=0.95 l=0.15
 MMNV0 B1 N1 VGND VGND nfet_01v8 m=1 w=0.42 l=0.15
-MMPV3 X N2 VPWR VPWR pfet_01v8_hvt m=1 w=0.95 l=0.15
+MMPV3 X N2 VPWR VPWR pfet_01v8_hvt m=2 w=0.95 l=0.15
 MMNV3 X N2 VGND VGND nfet_01v8 m=1 w=0.42 l=0.15
-* Completion path on N2, AB2 = !C1
+* Completion path on N2, AB2 = !C1, sized as on N1
 MMP2IB AB2 C1 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
-MMN2IB AB2 C1 VGND VGND nfet_01v8 m=1 w=0.42 l=0.15
+MMN2IB AB2 C1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMPG2B G2 AB2 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMPG2N G2 N2 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
-MMNG2B GM2 AB2 VGND VGND nfet_01v8 m=1 w=0.42 l=0.15
-MMNG2N G2 N2 GM2 VGND nfet_01v8 m=1 w=0.42 l=0.15
-MMPH2B HM2 AB2 VPWR VPWR pfet_01v8_hvt m=1 w=0.50 l=0.15
-MMPH2N H2 N2 HM2 VPWR pfet_01v8_hvt m=1 w=0.50 l=0.15
-MMNH2N H2 N2 VGND VGND nfet_01v8 m=1 w=0.42 l=0.15
-MMNH2B H2 AB2 VGND VGND nfet_01v8 m=1 w=0.42 l=0.15
+MMNG2B GM2 AB2 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
+MMNG2N G2 N2 GM2 VGND nfet_01v8 m=1 w=0.45 l=0.15
+MMPH2B HM2 AB2 VPWR VPWR pfet_01v8_hvt m=1 w=0.60 l=0.15
+MMPH2N H2 N2 HM2 VPWR pfet_01v8_hvt m=1 w=0.60 l=0.15
+MMNH2N H2 N2 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
+MMNH2B H2 AB2 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMPC2 N2 G2 VPWR VPWR pfet_01v8_hvt m=2 w=0.45 l=0.15
-MMNC2 N2 H2 VGND VGND nfet_01v8 m=2 w=0.42 l=0.15
+MMNC2 N2 H2 VGND VGND nfet_01v8 m=2 w=0.45 l=0.15
 .ENDS dldc4_1

@@ -10,14 +10,15 @@ set yn 0.485
 set lane_s  1.66
 set lane_sb 0.97
 
-# met1 levels of the virtual rails and of C1
+# met1 levels of the virtual rails, B1, A1 and N1
 set y_vp1 2.225
 set y_vp2 1.855
 set y_vn1 0.50
 set y_vn2 0.87
-set y_c1  1.53
+set y_b1  1.195
 set y_a1  0.51
-set y_n1  2.22
+set y_a1_high 0.85
+set y_n1  1.53
 
 # Pin strips cover the met1 tracks from 0.85 to 1.87
 set pin_low  0.765
@@ -33,16 +34,16 @@ set stub_to_column 0.34
 
 # Devices           P width  N width  P fingers  gate length
 array set stage {
-    IV1             {0.84    0.42     1          0.15}
-    IV2             {0.84    0.42     1          0.15}
-    IV0             {0.95    0.42     1          0.15}
-    IV3             {0.95    0.42     1          0.15}
+    IV1             {0.95    0.45     2          0.15}
+    IV2             {0.95    0.45     2          0.15}
+    IV0             {0.95    0.42     2          0.15}
+    IV3             {0.95    0.42     2          0.15}
     SW              {0.45    0.42     1          0.15}
     INV             {0.45    0.42     1          0.15}
 }
-set cap_p {0.45 0.50}
-set cap_n {0.42 0.30}
-set completion_sizes {gate_p 0.45 gate_n 0.42 nor_p 0.50 nor_n 0.42 hold_p 0.45 hold_n 0.42}
+set cap_p {0.95 0.60}
+set cap_n {0.55 0.50}
+set completion_sizes {gate_p 0.45 gate_n 0.45 nor_p 0.60 nor_n 0.45 hold_p 0.45 hold_n 0.45}
 
 #-----------------------------------------------------------------------------
 # Helpers
@@ -102,6 +103,34 @@ proc stage {name kind x order} {
         }
         rect poly [expr {$gate - 0.075}] $bottom [expr {$gate + 0.075}] [expr {[pcentre $pw] - $pw / 2.0}]
     }
+    return [list $columns $gates]
+}
+
+# Virtual rail clamp and a driver in one strip, every gate on the driver's
+# input: P  V | clamp | VPWR | driver | OUT | driver | VPWR
+#        N  V | clamp | VGND | driver | OUT
+# The clamp holds the rail at its supply while the switch is open and lets
+# go when the input moves, one driver delay before the switch closes.
+# Returns {columns gates} of the P strip.
+proc driver {name kind clamp x} {
+    variable stage
+    lassign $stage($kind) pw nw fingers l
+    lassign [strip pfet $pw $x [pcentre $pw] \
+                 [list MRP$clamp $l MP$name $l MP${name}B $l]] columns gates
+    strip nfet $nw $x [ncentre $nw] [list MRN$clamp $l MN$name $l]
+    lassign $columns rail vdd out vdd_b
+    lassign $gates clamp_gate first second
+    supply $vdd $pw p
+    supply $vdd $nw n
+    supply $vdd_b $pw p
+    rect locali [expr {$out - 0.085}] [ncentre $nw] [expr {$out + 0.085}] [pcentre $pw]
+    set ntop [expr {[ncentre $nw] + $nw / 2.0}]
+    foreach gate [list $clamp_gate $first] {
+        rect poly [expr {$gate - 0.075}] $ntop [expr {$gate + 0.075}] [expr {[pcentre $pw] - $pw / 2.0}]
+    }
+    rect poly [expr {$second - 0.075}] [expr {$ntop + 0.075}] [expr {$second + 0.075}] \
+              [expr {[pcentre $pw] - $pw / 2.0}]
+    rect poly [expr {$clamp_gate - 0.075}] 1.225 [expr {$second + 0.075}] 1.375
     return [list $columns $gates]
 }
 
@@ -260,44 +289,50 @@ rect poly $cap1 0.95 [expr {[lindex $gates end] + 0.075}] 1.37
 rect metal1 [expr {$cap1 - 0.115}] 1.115 [expr {$cap1 + 0.115}] [expr {$y_n1 + 0.095}]
 
 #-----------------------------------------------------------------------------
-# IV2, IV1 and the A pin, CSI1 switch
+# A pin, IV1 with the clamps of CSI1, CSI1 switch
 #-----------------------------------------------------------------------------
 
-# B1 into IV2 through a polycon beside the IV0 output
-lassign [stage V2 IV2 [expr {$b1 + $gap}] sd] columns gates
-set c1 [lindex $columns end]
-polycon [expr {$b1 + 0.25}] 1.15 h
-rect poly [expr {$b1 + 0.25}] 1.125 [expr {[lindex $gates 0] + 0.075}] 1.275
-mcon $c1 $y_c1 h
-
-set a [track [expr {$c1 + 0.43}]]
-pin A $a $pin_low $pin_high
+# B1 leaves IV0 on met1 for IV2 right of the sources; N1 comes in on met1
+mcon $b1 $y_b1 h
+set a [track [expr {$b1 + 0.43}]]
+pin A $a $pin_low 2.295
 polycon $a 1.30
-lassign [stage V1 IV1 [expr {$a + 0.43}] sd] columns gates
-set a1 [lindex $columns end]
-rect poly [expr {$a - 0.135}] 1.135 [expr {[lindex $gates 0] + 0.075}] 1.465
-mcon $a1 $y_a1 h
-rect metal1 $a1_drop [expr {$y_a1 - 0.07}] $a1 [expr {$y_a1 + 0.07}]
 
-# CSI1 switch: N1 | A1 | VP1
-lassign [strip pfet 0.45 [expr {$a1 + 0.72}] $yp {MPS1 0.15}] columns gates
-strip nfet 0.42 [expr {$a1 + 0.72}] $yn {MNS1 0.15}
-lassign $columns n1 sw1_vp
+# A1 drops from its VN1 clear track to the one under the completion input
+set jog [expr {$a + 0.45}]
+lassign [driver V1 IV1 1 [expr {$jog + 0.36}]] columns gates
+lassign $columns vp1_clamp - a1
+rect poly [expr {$a - 0.135}] 1.225 [lindex $gates 0] 1.375
+mcon $a1 $y_a1_high h
+rect metal1 $jog [expr {$y_a1_high - 0.07}] $a1 [expr {$y_a1_high + 0.07}]
+rect metal1 [expr {$jog - 0.07}] [expr {$y_a1 - 0.07}] [expr {$jog + 0.07}] [expr {$y_a1_high + 0.07}]
+rect metal1 $a1_drop [expr {$y_a1 - 0.07}] [expr {$jog + 0.07}] [expr {$y_a1 + 0.07}]
+mcon $vp1_clamp $y_vp1 h
+mcon $vp1_clamp $y_vn1 h
+
+# CSI1 switch: VP1 | A1 | N1, with A1 along the channel from the driver to a
+# poly contact before the switch
+set x [expr {[lindex $columns end] + $gap}]
+lassign [strip pfet 0.45 $x $yp {MPS1 0.15}] columns gates
+strip nfet 0.42 $x $yn {MNS1 0.15}
+lassign $columns sw1_vp n1
 set gate [lindex $gates 0]
 rect poly [expr {$gate - 0.075}] 0.695 [expr {$gate + 0.075}] 1.995
-polycon [expr {$a1 + 0.25}] 1.15 h
-rect poly [expr {$a1 + 0.25}] 1.125 [expr {$gate + 0.075}] 1.275
+polycon [expr {$sw1_vp - 0.28}] 1.0 h
+rect poly [expr {$sw1_vp - 0.28}] 0.925 [expr {$gate + 0.075}] 1.075
+rect locali $a1 0.915 [expr {$sw1_vp - 0.28}] 1.085
 rect locali [expr {$n1 - 0.085}] $yn [expr {$n1 + 0.085}] $yp
 mcon $n1 $y_n1 h
-rect metal1 $comp1(node_pad) [expr {$y_n1 - 0.095}] $n1 [expr {$y_n1 + 0.095}]
+rect metal1 $comp1(node_pad) [expr {$y_n1 - 0.07}] $n1 [expr {$y_n1 + 0.07}]
 mcon $sw1_vp $y_vp1 h
 mcon $sw1_vp $y_vn1 h
+set vp1_from $vp1_clamp
 
 #-----------------------------------------------------------------------------
 # Code sources: S3 pin and inverter, sources of S3 and S0
 #-----------------------------------------------------------------------------
 
-set s3 [track [expr {$sw1_vp + 0.43}]]
+set s3 [track [expr {$n1 + 0.43}]]
 code_pin S3 $s3
 rect locali $s3 [expr {$lane_s - 0.085}] [expr {$s3 + 0.385}] [expr {$lane_s + 0.085}]
 
@@ -305,16 +340,17 @@ lassign [stage I3 INV [expr {$s3 + 0.43}] sd] columns gates
 set sb3 [lindex $columns end]
 
 lassign [pair 3 0.60 0 4.80 [expr {$sb3 + $gap}] 1] columns gates
-lassign $columns col0 col1 - col2 col3 col4
+lassign $columns col0 col1 col2 col2b col3 col4
 lassign $gates g0 g1 g2 g3
-set p0 [track_in S0 [expr {$col2 + $to_pin}] [expr {$col3 - $to_stub - $stub_to_column}]]
+# S0 keeps clear of the met1 contacts that join the two VP2 columns
+set p0 [track_in S0 [expr {$col2b + $to_stub}] [expr {$col3 - $to_stub - $stub_to_column}]]
 code_pin S0 $p0
-jumper $col2 [expr {$p0 + $to_stub}]
+jumper $col2b [expr {$p0 + $to_stub}]
 set vp2_from [expr {$p0 + $to_stub}]
-s_bar [expr {$s3 + 0.055}] [expr {$g1 + 0.30}]
-s_bar [expr {$g2 - 2.40}] [expr {$col4 + $gap + $reach + 0.15}]
-sb_bar [expr {$g0 - 0.30}] [expr {$g1 + 0.30}]
-sb_bar [expr {$g2 - 2.40}] [expr {$g3 + 2.40}]
+s_bar [expr {$s3 + 0.055}] [expr {$col2 - $reach}]
+s_bar [expr {$col2b + $reach}] [expr {$col4 + $gap + $reach + 0.15}]
+sb_bar [expr {$col0 + $reach}] [expr {$col2 - $reach}]
+sb_bar [expr {$col2b + $reach}] [expr {$col4 - $reach}]
 polycon $g0 $lane_sb h
 rect locali $sb3 [expr {$lane_sb - 0.085}] $g0 [expr {$lane_sb + 0.085}]
 polycon $g3 $lane_sb h
@@ -337,7 +373,7 @@ set x [expr {$sb2 + $gap}]
 set p2 [track [expr {$x + 2 * $reach + 1.20 + $stub_to_column + $to_stub}]]
 set x [expr {$x + max(0.0, $p2 - ($x + 4 * $reach + 2 * 1.20 - $to_pin))}]
 lassign [pair 2 1.20 1 2.40 $x] columns gates
-lassign $columns col0 col1 col2 - col3 col4
+lassign $columns col0 col1 col2 col2b col3 col4
 lassign $gates g0 g1 g2 g3
 set p2 [track_in S2 [expr {$col1 + $stub_to_column + $to_stub}] [expr {$col2 - $to_pin}]]
 set p1 [track_in S1 [expr {$col2 + $to_pin}] [expr {$col3 - $to_stub - $stub_to_column}]]
@@ -347,10 +383,10 @@ jumper $col2 [expr {$p2 - $to_stub}]
 jumper $col2 [expr {$p1 + $to_stub}]
 set vp2_to    [expr {$p2 - $to_stub}]
 set vp2_again [expr {$p1 + $to_stub}]
-s_bar [expr {$inv2 - 0.075}] [expr {$g1 + 0.60}]
-s_bar [expr {$g2 - 1.20}] [expr {$col4 + $gap + $reach + 0.15}]
-sb_bar [expr {$g0 - 0.60}] [expr {$g1 + 0.60}]
-sb_bar [expr {$g2 - 1.20}] [expr {$g3 + 1.20}]
+s_bar [expr {$inv2 - 0.075}] [expr {$col2 - $reach}]
+s_bar [expr {$col2 + $reach}] [expr {$col4 + $gap + $reach + 0.15}]
+sb_bar [expr {$col0 + $reach}] [expr {$col2 - $reach}]
+sb_bar [expr {$col2 + $reach}] [expr {$col4 - $reach}]
 polycon $g0 $lane_sb h
 rect locali $sb2 [expr {$lane_sb - 0.085}] $g0 [expr {$lane_sb + 0.085}]
 polycon $g3 $lane_sb h
@@ -361,26 +397,36 @@ lassign $columns sb1 inv1_vpwr
 rect locali $g3 [expr {$lane_sb - 0.085}] $sb1 [expr {$lane_sb + 0.085}]
 
 #-----------------------------------------------------------------------------
-# CSI2 switch, C1 from IV2
+# IV2 with the clamps of CSI2, CSI2 switch
 #-----------------------------------------------------------------------------
 
-set c1_drop [expr {[tie_after $inv1_vpwr] + 0.20}]
-set vp2 [expr {$c1_drop + 0.60}]
-lassign [strip pfet 0.45 $vp2 $yp {MPS2 0.15}] columns gates
-strip nfet 0.42 $vp2 $yn {MNS2 0.15}
+# B1 comes down from its met1 track to the driver's gates
+set b1_drop [expr {[tie_after $inv1_vpwr] + 0.20}]
+polycon $b1_drop 1.30
+mcon $b1_drop $y_b1 h
+rect metal1 $b1 [expr {$y_b1 - 0.07}] $b1_drop [expr {$y_b1 + 0.07}]
+lassign [driver V2 IV2 2 [expr {$b1_drop + 0.60}]] columns gates
+lassign $columns vp2_clamp - c1
+rect poly [expr {$b1_drop - 0.135}] 1.225 [lindex $gates 0] 1.375
+
+# CSI2 switch: VP2 | C1 | N2, with C1 along the channel from the driver to a
+# poly contact before the switch, clear of the VN2 stub
+set x [expr {[lindex $columns end] + 0.80}]
+lassign [strip pfet 0.45 $x $yp {MPS2 0.15}] columns gates
+strip nfet 0.42 $x $yn {MNS2 0.15}
 lassign $columns vp2 n2
 set gate [lindex $gates 0]
 rect poly [expr {$gate - 0.075}] 0.695 [expr {$gate + 0.075}] 1.995
+polycon [expr {$vp2 - 0.45}] 1.0 h
+rect poly [expr {$vp2 - 0.45}] 0.925 [expr {$gate + 0.075}] 1.075
+rect locali $c1 0.915 [expr {$vp2 - 0.45}] 1.085
 rect locali [expr {$n2 - 0.085}] $yn [expr {$n2 + 0.085}] $yp
-foreach {y stub} [list $y_vp2 [list $y_vp2 $yp] $y_vn2 [list $yn $y_vn2]] {
-    mcon $vp2 $y h
-    rect locali [expr {$vp2 - 0.085}] [lindex $stub 0] [expr {$vp2 + 0.085}] [lindex $stub 1]
+foreach column [list $vp2_clamp $vp2] {
+    foreach {y stub} [list $y_vp2 [list $y_vp2 $yp] $y_vn2 [list $yn $y_vn2]] {
+        mcon $column $y h
+        rect locali [expr {$column - 0.085}] [lindex $stub 0] [expr {$column + 0.085}] [lindex $stub 1]
+    }
 }
-
-polycon $c1_drop 1.30
-mcon $c1_drop $y_c1 h
-rect poly [expr {$c1_drop - 0.135}] 1.135 [expr {$gate + 0.075}] 1.465
-rect metal1 $c1 [expr {$y_c1 - 0.07}] $c1_drop [expr {$y_c1 + 0.07}]
 
 # VP2 and VN2 from the S0 jumper to the S2 jumper, and on to the switch
 foreach y [list $y_vp2 $y_vn2] {
@@ -424,7 +470,7 @@ pin X $out $pin_low $pin_high
 # Virtual rails VP1 and VN1
 #-----------------------------------------------------------------------------
 
-rail $sw1_vp $vp1_to [expr {$y_vp1 - 0.115}] [expr {$y_vp1 + 0.115}]
-rail $sw1_vp $vp1_to [expr {$y_vn1 - 0.115}] [expr {$y_vn1 + 0.115}]
+rail $vp1_from $vp1_to [expr {$y_vp1 - 0.07}] [expr {$y_vp1 + 0.07}]
+rail $vp1_from $vp1_to [expr {$y_vn1 - 0.07}] [expr {$y_vn1 + 0.07}]
 
 width [expr {$out + 0.69}]

@@ -278,6 +278,19 @@ foreach recipe [lsort [glob -directory [file join $root cells] *.tcl]] {
     } -match glob -result {* 2.720}
 }
 
+# dldc4_1 is twice the tap gap budget wide and keeps to it by its own ties:
+# the widest cell its last tie still reaches passes, one site more fails
+test build-dldc4_1-3 {dldc4_1 against the budget, its ties and one site past their reach} -body {
+    lassign [lef_size [file join $out cells lef dldc4_1.lef]] width
+    set ties [mag_ties [file join $out cells mag dldc4_1.mag]]
+    set reach [expr {[lindex $ties end] + 0.23 + $dolay::row::tie_reach}]
+    set widest [expr {floor([dolay::row::um $reach] / 92.0) * 0.46}]
+    list [catch {dolay::row::check_width $width 1}] \
+         [catch {dolay::row::check_ties $width $ties}] \
+         [catch {dolay::row::check_ties $widest $ties}] \
+         [catch {dolay::row::check_ties [expr {$widest + 0.46}] $ties} message] $message
+} -match glob -result {1 0 0 1 {last tie at x * over the 7.0 um reach}}
+
 test build-twice-1 {successive builds in one session share no recipe state} -setup {
     file delete -force $out/twice
 } -body {
