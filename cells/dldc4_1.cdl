@@ -54,8 +54,8 @@ MMNS1 N1 A1 VN1 VGND nfet_01v8 m=1 w=0.42 l=0.15
 MMPS2 N2 C1 VP2 VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMNS2 N2 C1 VN2 VGND nfet_01v8 m=1 w=0.42 l=0.15
 * Shunt capacitors on N1 and N2, one of each kind so that one is in inversion
-* at the start of either edge. Range: the PMOS length sets code 0 to 0.94 ns
-* at tt on the schematic and code 14 to 6.0 ns; a larger capacitor lets the
+* at the start of either edge. Range: the PMOS length sets code 0 to 0.99 ns
+* and code 14 to 6.2 ns at tt on the schematic; a larger capacitor lets the
 * charge in the channels of the long sources, shared into the node when a
 * switch closes, move the delay less, but code 0 passes 1.0 ns
 MMCN1 VGND N1 VGND VGND nfet_01v8 m=1 w=0.55 l=0.50
@@ -64,9 +64,11 @@ MMCN2 VGND N2 VGND VGND nfet_01v8 m=1 w=0.55 l=0.50
 MMCP2 VPWR N2 VPWR VPWR pfet_01v8_hvt m=1 w=0.95 l=0.60
 * Completion path on N1, AB1 = !A1, as on dlcs1_1 (G = !(AB1 & N1) on the
 * PMOS hold, H = !(AB1 | N1) on the NMOS hold). Settle: the next edge of N1
-* comes at least one CSI2 delay after X, so the gates and holds are at or
-* near minimum width, which adds the least to N1; the NOR PMOS at 0.60 um
-* keeps its threshold above the NAND's
+* comes at least one CSI2 delay after X, so the gates are near minimum width.
+* Balance: the layout loads B1 with its wire across the sources, which slows
+* the rise of X; holds of 2 x 0.95 um and 2 x 0.50 um on N1 against minimum
+* holds on N2 speed the PMOS-limited edge of CSI1 and slow its NMOS-limited
+* one, which brings rise and fall of the extracted cell within 2% at code 0
 MMP1IB AB1 A1 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMN1IB AB1 A1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMPG1B G1 AB1 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
@@ -77,16 +79,16 @@ MMPH1B HM1 AB1 VPWR VPWR pfet_01v8_hvt m=1 w=0.60 l=0.15
 MMPH1N H1 N1 HM1 VPWR pfet_01v8_hvt m=1 w=0.60 l=0.15
 MMNH1N H1 N1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMNH1B H1 AB1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
-MMPC1 N1 G1 VPWR VPWR pfet_01v8_hvt m=2 w=0.45 l=0.15
-MMNC1 N1 H1 VGND VGND nfet_01v8 m=2 w=0.45 l=0.15
+MMPC1 N1 G1 VPWR VPWR pfet_01v8_hvt m=2 w=0.95 l=0.15
+MMNC1 N1 H1 VGND VGND nfet_01v8 m=2 w=0.50 l=0.15
 * IV0 and IV3, equal loads of N1 and N2. Balance: IV3 drives the output load
 * and the hvt PMOS is the weaker side, so two 0.95 um PMOS fingers over a
 * minimum NMOS keep the rise and fall of X together at every code
 MMPV0 B1 N1 VPWR VPWR pfet_01v8_hvt m=2 w=0.95 l=0.15
-MMNV0 B1 N1 VGND VGND nfet_01v8 m=1 w=0.42 l=0.15
+MMNV0 B1 N1 VGND VGND nfet_01v8 m=1 w=0.55 l=0.15
 MMPV3 X N2 VPWR VPWR pfet_01v8_hvt m=2 w=0.95 l=0.15
-MMNV3 X N2 VGND VGND nfet_01v8 m=1 w=0.42 l=0.15
-* Completion path on N2, AB2 = !C1, sized as on N1
+MMNV3 X N2 VGND VGND nfet_01v8 m=1 w=0.55 l=0.15
+* Completion path on N2, AB2 = !C1, gates sized as on N1, minimum holds
 MMP2IB AB2 C1 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMN2IB AB2 C1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMPG2B G2 AB2 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15

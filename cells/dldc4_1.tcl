@@ -12,7 +12,7 @@ set lane_sb 0.97
 
 # met1 levels of the virtual rails, B1, A1 and N1
 set y_vp1 2.225
-set y_vp2 1.855
+set y_vp2 1.82
 set y_vn1 0.50
 set y_vn2 0.87
 set y_b1  1.195
@@ -36,14 +36,16 @@ set stub_to_column 0.34
 array set stage {
     IV1             {0.95    0.45     2          0.15}
     IV2             {0.95    0.45     2          0.15}
-    IV0             {0.95    0.42     2          0.15}
-    IV3             {0.95    0.42     2          0.15}
+    IV0             {0.95    0.55     2          0.15}
+    IV3             {0.95    0.55     2          0.15}
     SW              {0.45    0.42     1          0.15}
     INV             {0.45    0.42     1          0.15}
 }
 set cap_p {0.95 0.60}
 set cap_n {0.55 0.50}
-set completion_sizes {gate_p 0.45 gate_n 0.45 nor_p 0.60 nor_n 0.45 hold_p 0.45 hold_n 0.45}
+# completion paths on N1 and N2; the holds differ for balance (see the CDL)
+set completion_sizes {gate_p 0.45 gate_n 0.45 nor_p 0.60 nor_n 0.45 hold_p 0.95 hold_n 0.50}
+set completion_sizes2 {gate_p 0.45 gate_n 0.45 nor_p 0.60 nor_n 0.45 hold_p 0.45 hold_n 0.45}
 
 #-----------------------------------------------------------------------------
 # Helpers
@@ -438,7 +440,7 @@ foreach y [list $y_vp2 $y_vn2] {
 # Completion path on N2
 #-----------------------------------------------------------------------------
 
-set hold2 [completion 2 [expr {$n2 + 0.57}] $completion_sizes]
+set hold2 [completion 2 [expr {$n2 + 0.57}] $completion_sizes2]
 set node_track $dolay::complete::node_track
 
 # C1 passes above the IB contact to the inverter gate; N2 joins the node track
@@ -470,7 +472,8 @@ pin X $out $pin_low $pin_high
 # Virtual rails VP1 and VN1
 #-----------------------------------------------------------------------------
 
-rail $vp1_from $vp1_to [expr {$y_vp1 - 0.07}] [expr {$y_vp1 + 0.07}]
-rail $vp1_from $vp1_to [expr {$y_vn1 - 0.07}] [expr {$y_vn1 + 0.07}]
+# the lines keep to the supply side of their contacts, away from VP2 and VN2
+rail $vp1_from $vp1_to [expr {$y_vp1 - 0.025}] [expr {$y_vp1 + 0.115}]
+rail $vp1_from $vp1_to [expr {$y_vn1 - 0.115}] [expr {$y_vn1 + 0.025}]
 
 width [expr {$out + 0.69}]
