@@ -18,40 +18,6 @@ proc setting {name} {
     return $::env($name)
 }
 
-# Legal expression of a cell in the library configuration
-proc legal_expression {file cell} {
-    if {![file readable $file]} {
-        error "settle: $file not found"
-    }
-    set handle [open $file]
-    set text [read $handle]
-    close $handle
-    set section ""
-    set name ""
-    set found 0
-    set expression ""
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\[} $line]} {
-            set name ""
-            set section [string trim $line]
-            continue
-        }
-        if {$section ne {[[cell]]}} {
-            continue
-        }
-        if {[regexp {^\s*name\s*=\s*"([^"]*)"} $line -> name] && $name eq $cell} {
-            set found 1
-        }
-        if {$name eq $cell && [regexp {^\s*legal\s*=\s*"([^"]*)"} $line -> expression]} {
-            return $expression
-        }
-    }
-    if {!$found} {
-        error "settle: $file has no \[\[cell\]\] $cell"
-    }
-    return ""
-}
-
 #-----------------------------------------------------------------------------
 # Arguments
 #-----------------------------------------------------------------------------
@@ -92,7 +58,7 @@ set status [catch {
 
     set bits  [dolay::sweep::bits [dolay::sweep::ports $netlist $cell]]
     set legal [dolay::sweep::legal \
-                   [legal_expression [file join $root signoff dolay.toml] $cell] $bits]
+                   [dolay::sweep::legal_expression [file join $root signoff dolay.toml] $cell] $bits]
     if {$codes eq ""} {
         set codes $legal
     }
@@ -102,10 +68,9 @@ set status [catch {
         }
     }
 
-    set edge "$dolay::sweep::start $dolay::sweep::ramp $dolay::sweep::ramp 1 2"
-    set copies [list [list r "pulse(0 $vdd $edge)"] [list f "pulse($vdd 0 $edge)"]]
     set deck [dolay::sweep::deck "$cell settle testbench at $corner" $header $netlist \
-                  $cell $vdd $codes $copies [dolay::sweep::settle_body $vdd]]
+                  $cell $vdd $codes [dolay::sweep::edges $vdd] \
+                  [dolay::sweep::settle_body $vdd]]
     file mkdir $folder
     set output [dolay::sweep::run $deck $folder {^settle code \d+ start$}]
     dolay::sweep::settle_report $output $codes

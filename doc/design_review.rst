@@ -87,7 +87,9 @@ not exist yet says so, and its item stands in ``signoff/pending``.
      - medium
      - Each inverter's P to N ratio is set by simulation, and the schematic is held to
        1.5% at code 0 before layout.
-     - Not built yet (dldc4_1, issue 3).
+     - ``benches/schematic.tcl`` gives 0.83% at tt and 0.36% at ss on the sized
+       schematic, and at most 0.97% over every code (section 6). The layout is not drawn
+       yet (issue 3).
    * - 11
      - With the platform's placement density the pipeline stops in global placement, and
        resizing can end below 65% utilisation.
@@ -283,3 +285,118 @@ pairs on A and X that the plan gives.
        and fall).
      - Taken. dldc4_1 and dlcm4_1 carry two such paths and will need their own ties.
      - ``signoff run`` (lef, pex) and the settle bench.
+
+6. Findings from the dldc4_1 schematic sizing
+=============================================
+
+The dldc4_1 schematic was sized with ``benches/schematic.tcl`` at tt and ss before its
+layout is drawn. Only the inverters, the shunt capacitors and the completion devices
+were free, and the sources, switches and code inverters kept their sizes. The findings
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Case
+     - Fix
+     - Test or run
+   * - 1
+     - Code 2 is faster than code 1 at every size that meets the fast row with room
+       for the layout. The sources that are on hold channel charge on the virtual rail,
+       which reaches N1 or N2 when the switch closes, and code 2 keeps the 4.80 um S0
+       source on. At a code 0 of 0.89 ns code 2 is 12 ps faster at tt and 15 ps at
+       ss. The inverters, the completion gates and both capacitors all trade about
+       0.03 to 0.1 ps of that step per ps of code 0 delay.
+     - Not fixed. The shunt capacitors are sized for the fast row, and the order would
+       need a PMOS capacitor of 0.95/1.75 um and a code 0 of 1.14 ns at tt.
+     - ``benches/schematic.tcl`` (weight_order = 0 at tt and ss) and
+       ``signoff/pending`` (plan:case:dldc4_1_order).
+   * - 2
+     - The delay falls from code 3 to 4, 7 to 8 and 11 to 12, by 102, 281 and 253 ps at
+       tt. Codes 4, 8 and 12 turn the shorter sources off and keep the longer ones
+       on, as in dlcs1_1 (section 3, row 2). With 0.95/3.00 um PMOS capacitors the step
+       from 7 to 8 still falls by 233 ps.
+     - Not fixed. The sources keep their sizes, and ``dldc4_1_mono`` is a stretch row.
+     - ``benches/schematic.tcl`` (nonmono_steps = 5 at tt and ss).
+   * - 3
+     - With the first sizes the rise was 2.4% slower than the fall at code 0 (tt). The
+       rise path holds the PMOS of IV3 driving the load and the rise of C1 after the
+       slow fall of B1.
+     - IV1 and IV2 take two PMOS fingers of 0.95 um over a 0.45 um NMOS. The NOR PMOS on
+       the inverse input is 0.60/1.20 um, so that its gate on B1 slows the rise of B1
+       in the falling path. IV0 and IV3 keep one 0.95 um PMOS finger, because two left
+       1.8% at code 14.
+     - ``benches/schematic.tcl`` (rf_code0_pct = 0.83 at tt and 0.36 at ss).
+
+The trade-off between the fast row and the order is listed in the following table. Each
+row changes the shunt capacitors of N1 and N2 alike and keeps every other size as
+committed, and the delays come from the schematic bench's deck at tt on copies of the
+CDL, which are not committed. The first sizes, with a 0.95/1.50 um PMOS capacitor,
+gave a code 0 of 1.015 ns and a step from code 1 to 2 of -4.0 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 12 12 12 36
+
+   * - PMOS capacitor W/L (um)
+     - NMOS capacitor W/L (um)
+     - Code 0 (ns)
+     - Code 14 (ns)
+     - Step 1 to 2 (ps)
+     - Other falling steps (ps)
+   * - 0.95/0.50
+     - 0.55/0.50
+     - 0.738
+     - 3.704
+     - -19.2
+     - 3-4 -108, 5-6 -22, 7-8 -285, 9-10 -22, 11-12 -354
+   * - 0.95/0.95 (committed)
+     - 0.55/0.50
+     - 0.888
+     - 5.104
+     - -12.3
+     - 3-4 -102, 5-6 -6, 7-8 -281, 11-12 -253
+   * - 0.95/1.25
+     - 0.55/0.50
+     - 0.984
+     - 6.002
+     - -7.4
+     - 3-4 -97, 7-8 -275, 11-12 -188
+   * - 0.95/1.50
+     - 0.55/0.50
+     - 1.063
+     - 6.739
+     - -3.4
+     - 3-4 -92, 7-8 -270, 11-12 -133
+   * - 0.95/1.75
+     - 0.55/0.50
+     - 1.142
+     - 7.471
+     - +0.6
+     - 3-4 -87, 7-8 -264, 11-12 -80
+   * - 0.95/2.00
+     - 0.55/0.50
+     - 1.220
+     - 8.200
+     - +4.7
+     - 3-4 -83, 7-8 -258, 11-12 -26
+   * - 0.95/3.00
+     - 0.55/0.50
+     - 1.537
+     - 11.186
+     - +21.2
+     - 3-4 -63, 7-8 -233
+   * - 0.95/0.95
+     - 0.69/1.00
+     - 1.025
+     - 6.195
+     - -6.2
+     - 3-4 -95, 7-8 -276, 11-12 -180
+   * - 0.95/1.50
+     - 0.69/1.00
+     - 1.199
+     - 7.821
+     - +2.7
+     - 3-4 -85, 7-8 -264, 11-12 -61

@@ -14,13 +14,24 @@ namespace eval dolay::sweep {
     variable start      1e-9
     variable ramp       50e-12
 
-    # Settle bench
-    variable spacing    0.5e-9
-    variable tolerance  5e-12
+    # Transient window: first stop (s), extensions, growth and points
     variable window     40e-9
     variable extensions 3
     variable growth     4
     variable points     300
+
+    # Settle bench: A edge after X and its tolerance (s)
+    variable spacing    0.5e-9
+    variable tolerance  5e-12
+
+    # Schematic targets: name, figure, bound, limit and corners. The mismatch
+    # limit is half the specification's, because layout adds its own imbalance.
+    variable targets {
+        fast   tpd_min_ns    max  1.0  tt
+        slow   tpd_max_ns    min  4.0  tt
+        range  range_ratio   min  4.0  {tt ss}
+        rf     rf_code0_pct  max  1.5  {tt ss}
+    }
 }
 
 #-----------------------------------------------------------------------------
@@ -179,6 +190,35 @@ proc dolay::sweep::legal {expression bits} {
     return $codes
 }
 
+# Legal expression of a cell in the library configuration, "" when the cell
+# gives none
+proc dolay::sweep::legal_expression {file cell} {
+    set text [contents $file "library configuration"]
+    set section ""
+    set name ""
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\[} $line]} {
+            set name ""
+            set section [string trim $line]
+            continue
+        }
+        if {$section ne {[[cell]]}} {
+            continue
+        }
+        if {[regexp {^\s*name\s*=\s*"([^"]*)"} $line -> name] && $name eq $cell} {
+            set found 1
+        }
+        if {$name eq $cell && [regexp {^\s*legal\s*=\s*"([^"]*)"} $line -> expression]} {
+            return $expression
+        }
+    }
+    if {!$found} {
+        error "dolay: $file has no \[\[cell\]\] $cell"
+    }
+    return ""
+}
+
 #-----------------------------------------------------------------------------
 # Decks
 #-----------------------------------------------------------------------------
@@ -325,7 +365,7 @@ proc dolay::sweep::run {text parent {marker ""}} {
 # report the edges that are still missing and go to the next code. Values
 # that outlive a tran are kept in shell variables, because a new tran makes
 # a new current plot and the vectors of the last one drop out of reach.
-proc dolay::sweep::settle_window {run tests} {
+proc dolay::sweep::window {bench run tests} {
     variable extensions
     variable growth
     variable points
@@ -350,7 +390,7 @@ proc dolay::sweep::settle_window {run tests} {
     foreach order $names {
         lappend lines \
             "  if $order eq 0" \
-            "    echo settle code \$code missing $order $run within \$&window" \
+            "    echo $bench code \$code missing [string trim "$order $run"] within \$&window" \
             "  end"
     }
     lappend lines \
@@ -377,10 +417,10 @@ proc dolay::sweep::settle_body {vdd} {
                  @LEAD@ [expr {$start + 1.5 * $ramp}] @MID@ [expr {$start + 0.5 * $ramp}] \
                  @SPACING@ $spacing @WINDOW@ $window]
     set last "\[length(v(%s)) - 1\]"
-    set settled [settle_window settled [list \
+    set settled [window settle settled [list \
         rise_first "v(xr)[format $last xr] gt $half" \
         fall_first "v(xf)[format $last xf] lt $half"]]
-    set next [settle_window next [list \
+    set next [window settle next [list \
         rise_first "(vecmax(v(xr)) gt $half) and (v(xr)[format $last xr] lt $half)" \
         fall_first "(vecmin(v(xf)) lt $half) and (v(xf)[format $last xf] gt $half)"]]
 
@@ -579,4 +619,217 @@ proc dolay::sweep::settle_report {output codes} {
         "" \
         [format "worst: code %d, %s" $code [string map {_ -} $order]] \
         [format "settle_short_pct = %.3f" $value]] \n]
+}
+
+#-----------------------------------------------------------------------------
+# Delay bench
+#-----------------------------------------------------------------------------
+
+# Source of each testbench copy: one edge from rest, rising in r and falling
+# in f
+proc dolay::sweep::edges {vdd} {
+    variable start
+    variable ramp
+    set edge "$start $ramp $ramp 1 2"
+    return [list [list r "pulse(0 $vdd $edge)"] [list f "pulse($vdd 0 $edge)"]]
+}
+
+# Control body of the delay deck: rise and fall from rest of each code
+proc dolay::sweep::delay_body {vdd} {
+    variable window
+    set half [expr {$vdd / 2.0}]
+    set last "\[length(v(%s)) - 1\]"
+    set wait [window delay "" [list \
+        rise "v(xr)[format $last xr] gt $half" \
+        fall "v(xf)[format $last xf] lt $half"]]
+
+    return [string map [list @WAIT@ $wait @HALF@ $half @WINDOW@ $window] {
+  echo delay code $code start
+  set stop = @WINDOW@
+@WAIT@
+  meas tran tar when v(ar)=@HALF@ rise=1
+  meas tran txr when v(xr)=@HALF@ rise=1
+  meas tran taf when v(af)=@HALF@ fall=1
+  meas tran txf when v(xf)=@HALF@ fall=1
+  let rise = (txr - tar) * 1e9
+  let fall = (txf - taf) * 1e9
+  echo delay code $code rise $&rise fall $&fall
+}]
+}
+
+# Table of a delay run, a dict by code of rise and fall (ns). A line that
+# does not parse, an edge that did not arrive and a missing code fail.
+proc dolay::sweep::delay_read {output codes} {
+    set number {([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)}
+    set table [dict create]
+    set missing {}
+    foreach line [split $output \n] {
+        set line [string trim $line]
+        if {![regexp {^delay\M} $line]} {
+            continue
+        }
+        if {[regexp {^delay code (\d+) start$} $line]} {
+            continue
+        }
+        if {[regexp "^delay code (\\d+) missing (rise|fall) within $number\$" \
+                 $line -> code edge window]} {
+            lappend missing "code [scan $code %d]: the $edge of X did not arrive within $window ns"
+            continue
+        }
+        if {![regexp "^delay code (\\d+) rise $number fall $number\$" $line -> code rise fall]} {
+            error "dolay: cannot parse delay line '$line'"
+        }
+        set code [scan $code %d]
+        if {[dict exists $table $code]} {
+            error "dolay: the run gives code $code twice"
+        }
+        dict set table $code [dict create rise [expr {double($rise)}] fall [expr {double($fall)}]]
+    }
+    if {[llength $missing]} {
+        error "dolay: [join $missing "\ndolay: "]"
+    }
+
+    foreach code [dict keys $table] {
+        if {$code ni $codes} {
+            error "dolay: the run gives code $code, which was not asked for"
+        }
+    }
+    set result [dict create]
+    foreach code $codes {
+        if {![dict exists $table $code]} {
+            error "dolay: the run gives no delays for code $code"
+        }
+        foreach edge {rise fall} {
+            if {[dict get $table $code $edge] <= 0} {
+                error "dolay: code $code has a $edge delay of [dict get $table $code $edge] ns"
+            }
+        }
+        dict set result $code [dict get $table $code]
+    }
+    return $result
+}
+
+proc dolay::sweep::mean {values} {
+    return [expr {([dict get $values rise] + [dict get $values fall]) / 2.0}]
+}
+
+# |rise - fall| over their mean (%)
+proc dolay::sweep::mismatch {values} {
+    return [expr {100.0 * abs([dict get $values rise] - [dict get $values fall]) /
+                  [mean $values]}]
+}
+
+# Figures of a delay table. The order holds when each single-bit code is
+# slower than the next lower one and the lowest bit is slower than code 0.
+# A falling step is one between neighbouring codes of the table.
+proc dolay::sweep::delay_figures {table bits} {
+    if {[dict size $table] == 0} {
+        error "dolay: no code to judge"
+    }
+    set codes [lsort -integer [dict keys $table]]
+    set singles {}
+    for {set index [expr {[llength $bits] - 1}]} {$index >= 0} {incr index -1} {
+        lappend singles [expr {1 << $index}]
+    }
+    foreach code [list {*}$singles 0] {
+        if {$code ni $codes} {
+            error "dolay: code $code was not run, so the single-bit order is unknown"
+        }
+    }
+
+    set least {}
+    set most {}
+    foreach code $codes {
+        set delay [mean [dict get $table $code]]
+        if {$least eq "" || $delay < [lindex $least 0]} {
+            set least [list $delay $code]
+        }
+        if {$most eq "" || $delay > [lindex $most 0]} {
+            set most [list $delay $code]
+        }
+    }
+
+    set order 1
+    foreach higher $singles lower [list {*}[lrange $singles 1 end] 0] {
+        if {[mean [dict get $table $higher]] <= [mean [dict get $table $lower]]} {
+            set order 0
+        }
+    }
+
+    set falling {}
+    foreach from [lrange $codes 0 end-1] to [lrange $codes 1 end] {
+        if {[mean [dict get $table $to]] < [mean [dict get $table $from]]} {
+            lappend falling $from-$to
+        }
+    }
+
+    return [dict create \
+        tpd_min_ns    [lindex $least 0] \
+        tpd_min_code  [lindex $least 1] \
+        tpd_max_ns    [lindex $most 0] \
+        tpd_max_code  [lindex $most 1] \
+        range_ratio   [expr {[lindex $most 0] / [lindex $least 0]}] \
+        rf_code0_pct  [mismatch [dict get $table 0]] \
+        weight_order  $order \
+        nonmono_steps [llength $falling] \
+        falling_steps $falling]
+}
+
+proc dolay::sweep::delay_format {table} {
+    set format "%-5s %9s %9s %9s %8s"
+    set lines [list \
+        [format $format code rise fall mean rf] \
+        [format $format "" ns ns ns %]]
+    foreach code [lsort -integer [dict keys $table]] {
+        set values [dict get $table $code]
+        lappend lines [format "%-5d %9.4f %9.4f %9.4f %8.2f" $code \
+            [dict get $values rise] [dict get $values fall] [mean $values] [mismatch $values]]
+    }
+    return [join $lines \n]
+}
+
+# Figure lines of one corner, each as corner.name = value
+proc dolay::sweep::figure_lines {corner figures} {
+    set lines {}
+    dict for {name value} $figures {
+        switch -- $name {
+            tpd_min_ns - tpd_max_ns - range_ratio {
+                set value [format %.4f $value]
+            }
+            rf_code0_pct {
+                set value [format %.3f $value]
+            }
+            falling_steps {
+                set value [expr {$value eq "" ? "none" : [join $value]}]
+            }
+        }
+        lappend lines "$corner.$name = $value"
+    }
+    return [join $lines \n]
+}
+
+# PASS or FAIL line of every target at each of its corners. figures is a
+# dict by corner; a corner without figures fails.
+proc dolay::sweep::verdicts {figures} {
+    variable targets
+    set lines {}
+    foreach {name figure bound limit corners} $targets {
+        foreach corner $corners {
+            if {![dict exists $figures $corner $figure]} {
+                lappend lines "FAIL $name $corner: $figure was not measured"
+                continue
+            }
+            set value [dict get $figures $corner $figure]
+            if {$bound eq "max"} {
+                set pass [expr {$value <= $limit}]
+                set rule "at most $limit"
+            } else {
+                set pass [expr {$value >= $limit}]
+                set rule "at least $limit"
+            }
+            lappend lines [format "%s %s %s: %s = %.4f, %s" \
+                [expr {$pass ? "PASS" : "FAIL"}] $name $corner $figure $value $rule]
+        }
+    }
+    return $lines
 }

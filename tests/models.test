@@ -92,17 +92,16 @@ test models-op-3 {model library missing} -setup {
 } -returnCodes error -match glob -result {*nokit/sky130A/*sky130.lib.spice not found}
 
 #-----------------------------------------------------------------------------
-# Drawn cells
+# Cell schematics
 #-----------------------------------------------------------------------------
 
+# Every schematic, drawn or not, because a size is fixed before its layout
 set cells {}
 foreach cdl [lsort [glob -nocomplain -directory [file join $root cells] *.cdl]] {
-    if {[file exists [file rootname $cdl].tcl]} {
-        lappend cells [file rootname [file tail $cdl]] $cdl
-    }
+    lappend cells [file rootname [file tail $cdl]] $cdl
 }
 
-test models-cell-0 {at least one drawn cell has a CDL netlist} -body {
+test models-cell-0 {the cells hold at least one CDL netlist} -body {
     expr {[llength $cells] > 0}
 } -result 1
 

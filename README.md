@@ -105,7 +105,50 @@ still pass, and signoff's fault run shows the row failing, because the late PMOS
 gave 2.66% at ss (0.26% at tt). `reports/spacing.md` gives the shortfall against the
 spacing of A edges on the schematic at code 11, with and without the completion path.
 
-## 5. Pins
+## 5. Schematic bench
+
+A cell's schematic is sized with the schematic bench before its layout is drawn. The
+bench converts `cells/CELL.cdl` into an ngspice netlist and runs every legal code at
+tt and ss, one ngspice session per corner, with the driver and load of the settle
+bench. For each code it measures the rise and fall delay from A to X, 50% to 50%, from
+rest:
+
+    tclsh benches/schematic.tcl CELL
+
+A transient starts with a 40 ns window and grows it fourfold at most three times, so an
+edge that has not arrived within 2.56 us fails the bench and names its code. The bench
+prints a table per corner, each figure as a `corner.name = value` line and a PASS or
+FAIL line per target, and it exits non-zero when a target fails. Its run folders are
+placed under `build/schematic/`.
+
+The figures and their targets are listed in the following table. The mismatch target
+is half the limit of the specification's rf row, because layout adds its own
+imbalance.
+
+| Figure | Meaning | Target | Corners |
+|---|---|---|---|
+| tpd_min_ns | fastest code, mean of rise and fall | at most 1.0 ns | tt |
+| tpd_max_ns | slowest legal code, mean of rise and fall | at least 4.0 ns | tt |
+| range_ratio | slowest over fastest | at least 4 | tt, ss |
+| rf_code0_pct | \|rise - fall\| over their mean at code 0 | at most 1.5% | tt, ss |
+| weight_order | 1 when the delays of codes 8, 4, 2, 1 and 0 fall in that order | reported | tt, ss |
+| nonmono_steps, falling_steps | steps to the next code whose delay falls | reported | tt, ss |
+
+The sized dldc4_1 schematic gave the figures in the following table
+(`tclsh benches/schematic.tcl dldc4_1`, and `benches/settle.tcl` on the converted
+schematic for the settle figure).
+
+| Corner | Code 0 rise/fall (ns) | rf_code0_pct | Code 14 (ns) | range_ratio | Falling steps | settle_short_pct |
+|---|---|---|---|---|---|---|
+| tt | 0.892/0.884 | 0.83 | 5.104 | 5.75 | 1-2, 3-4, 5-6, 7-8, 11-12 | 0.091 |
+| ss | 1.530/1.524 | 0.36 | 8.731 | 5.72 | 1-2, 3-4, 5-6, 7-8, 11-12 | 0.203 |
+
+Every target passes, and the single-bit order does not hold, because code 2 is 12 ps
+faster than code 1 at tt. Charge held in the channels of the long sources reaches N1
+and N2 when a switch closes, and only a larger shunt capacitor outweighs it, at the
+cost of the fastest delay. `doc/design_review.rst`, section 6, gives the trade-off.
+
+## 6. Pins
 
 Every signal pin is a vertical li1 strip at least 0.17 um wide, centred on an li1 x
 track of the sky130hd platform (x = 0.23 + 0.46k um in cell coordinates) and long
@@ -143,7 +186,7 @@ The strips of S2, S1 and S0 run over the middle of their long PMOS and NMOS sour
 gates. The 0.60 um S3 gate leaves no room beside the strip for the SB poly contact, so
 S3 has its own column at the left edge, and A has its own column before the switch pair.
 
-## 6. Build checks
+## 7. Build checks
 
 A build fails and removes the views of its cell when gencell draws a device other than
 the recipe asks, or when the LEF just written lacks a port of the schematic. gencell
@@ -152,7 +195,7 @@ warning, and it draws widths and lengths on a 10 nm grid, so W 0.425 um is refus
 Magic's LEF writer leaves out a port whose label lies on no li1, again without an
 error.
 
-## 7. Departures from minimum size
+## 8. Departures from minimum size
 
 The PMOS current sources of the CSI are 0.45 um wide rather than the minimum 0.42 um.
 The ss model of `sky130_fd_pr__pfet_01v8_hvt` stops ngspice with "Pclm is not positive"
@@ -160,7 +203,7 @@ at W 0.42 um for L 0.45 to 0.60 um, which would abort every ss run of the cell. 
 `tests/models.test` runs `op` on every device size a drawn cell uses at tt and ss, and
 shows the failing size.
 
-## 8. Open items
+## 9. Open items
 
 `signoff/pending` holds every open item, one row with its reason. It holds the cells,
 views, benches, faults and specification rows that are not built yet. No release is cut
