@@ -284,7 +284,7 @@ test schematic-bench-2 {the bench wires the DUT by port name and runs every lega
     set decks [glob [file join $root build schematic dldc4_1-*-* run-*-* deck.spice]]
     set deck [split [canned [lindex [lsort -dictionary $decks] end]] \n]
     list [lsearch -inline $deck {xdutf *}] [lsearch -inline $deck {foreach *}]
-} -result {{xdutf af s0 s1 s2 s3 0 0 vdd vdd xf dldc4_1} {foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14}}
+} -result {{xdutf af s0 s1 s2 s3 0 vdd xf dldc4_1} {foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14}}
 
 test schematic-bench-3 {a target past its limit fails the bench} -body {
     set text [string map {"code 14 rise 5.11914 fall 5.08907" "code 14 rise 3.9001 fall 3.8997"} \
