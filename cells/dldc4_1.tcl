@@ -192,6 +192,25 @@ proc tie_after {x} {
     return [expr {$keep_right + $reach}]
 }
 
+# CSI switch pair VP | input | node, its gate reached from the input column
+# along the channel through a poly contact set back from the VP column.
+# Returns {vp node gate}.
+proc csi_switch {csi x input setback} {
+    variable yp
+    variable yn
+    lassign [strip pfet 0.45 $x $yp [list MPS$csi 0.15]] columns gates
+    strip nfet 0.42 $x $yn [list MNS$csi 0.15]
+    lassign $columns vp node
+    set gate [lindex $gates 0]
+    set contact [expr {$vp - $setback}]
+    rect poly [expr {$gate - 0.075}] 0.695 [expr {$gate + 0.075}] 1.995
+    polycon $contact 1.0 h
+    rect poly $contact 0.925 [expr {$gate + 0.075}] 1.075
+    rect locali $input 0.915 $contact 1.085
+    rect locali [expr {$node - 0.085}] $yn [expr {$node + 0.085}] $yp
+    return [list $vp $node $gate]
+}
+
 # Code bars: S joins the PMOS gates of a bit below the P strip, SB the NMOS
 # gates above the N strip
 proc s_bar {from to} {
@@ -314,16 +333,7 @@ mcon $vp1_clamp $y_vn1 h
 
 # CSI1 switch: VP1 | A1 | N1, with A1 along the channel from the driver to a
 # poly contact before the switch
-set x [expr {[lindex $columns end] + $gap}]
-lassign [strip pfet 0.45 $x $yp {MPS1 0.15}] columns gates
-strip nfet 0.42 $x $yn {MNS1 0.15}
-lassign $columns sw1_vp n1
-set gate [lindex $gates 0]
-rect poly [expr {$gate - 0.075}] 0.695 [expr {$gate + 0.075}] 1.995
-polycon [expr {$sw1_vp - 0.28}] 1.0 h
-rect poly [expr {$sw1_vp - 0.28}] 0.925 [expr {$gate + 0.075}] 1.075
-rect locali $a1 0.915 [expr {$sw1_vp - 0.28}] 1.085
-rect locali [expr {$n1 - 0.085}] $yn [expr {$n1 + 0.085}] $yp
+lassign [csi_switch 1 [expr {[lindex $columns end] + $gap}] $a1 0.28] sw1_vp n1
 mcon $n1 $y_n1 h
 rect metal1 $comp1(node_pad) [expr {$y_n1 - 0.07}] $n1 [expr {$y_n1 + 0.07}]
 mcon $sw1_vp $y_vp1 h
@@ -413,16 +423,7 @@ rect poly [expr {$b1_drop - 0.135}] 1.225 [lindex $gates 0] 1.375
 
 # CSI2 switch: VP2 | C1 | N2, with C1 along the channel from the driver to a
 # poly contact before the switch, clear of the VN2 stub
-set x [expr {[lindex $columns end] + 0.80}]
-lassign [strip pfet 0.45 $x $yp {MPS2 0.15}] columns gates
-strip nfet 0.42 $x $yn {MNS2 0.15}
-lassign $columns vp2 n2
-set gate [lindex $gates 0]
-rect poly [expr {$gate - 0.075}] 0.695 [expr {$gate + 0.075}] 1.995
-polycon [expr {$vp2 - 0.45}] 1.0 h
-rect poly [expr {$vp2 - 0.45}] 0.925 [expr {$gate + 0.075}] 1.075
-rect locali $c1 0.915 [expr {$vp2 - 0.45}] 1.085
-rect locali [expr {$n2 - 0.085}] $yn [expr {$n2 + 0.085}] $yp
+lassign [csi_switch 2 [expr {[lindex $columns end] + 0.80}] $c1 0.45] vp2 n2 gate
 foreach column [list $vp2_clamp $vp2] {
     foreach {y stub} [list $y_vp2 [list $y_vp2 $yp] $y_vn2 [list $yn $y_vn2]] {
         mcon $column $y h

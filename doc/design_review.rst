@@ -34,8 +34,10 @@ not exist yet says so, and its item stands in ``signoff/pending``.
        to 3: 6.67 um from an edge passes, 7.13 um fails) and ``tests/build.test``
        (build-CELL-2: each drawn cell's LEF width against the budget or its ties, read
        from its .mag; dlcs1_1 is 27.14 um, the whole budget; build-tied-1 builds a
-       29.90 um cell with four ties; build-tiegap-1 and build-wide-1 fail). The routed
-       block does not exist yet.
+       29.90 um cell with four ties; build-tiegap-1 and build-wide-1 fail). dldc4_1 is
+       56.58 um with five ties (build-dldc4_1-3: over the tapless budget, within its
+       ties, and one site wider than its last tie reaches fails). The routed block does
+       not exist yet.
    * - 2
      - CI can't finish within 60 minutes on two cores when ``make`` alone takes the hour.
      - high
@@ -85,15 +87,18 @@ not exist yet says so, and its item stands in ``signoff/pending``.
      - A source shortened to 4.40 um escapes every row.
      - medium
      - The planted length is 2.00 um and the fault names dldc4_1_order alone.
-     - Not built yet (plan:fault:short_source_layout, plan:fault:short_source_both).
+     - The fault ``short_source_layout`` draws the S0 sources of CSI1 2.00 um long in
+       the layout alone, and ``lvs`` catches it. ``short_source_both`` waits for the
+       sweep of dldc4_1 (plan:fault:short_source_both).
    * - 10
      - The first sketch of dldc4_1 reached 4% rise and fall mismatch at code 14.
      - medium
      - Each inverter's P to N ratio is set by simulation, and the schematic is held to
        1.5% at code 0 before layout.
-     - ``benches/schematic.tcl`` gives 0.83% at tt and 0.36% at ss on the sized
-       schematic, and at most 0.97% over every code (section 6). The layout is not drawn
-       yet (issue 3).
+     - ``benches/schematic.tcl dldc4_1`` gives 0.92% at tt and 0.35% at ss at code 0,
+       and at most 2.18% over every code at tt. On the extracted cell the completion
+       holds offset the load of B1 (section 6, row 5); the specification's
+       ``dldc4_1_rf`` row waits for the sweep.
    * - 11
      - With the platform's placement density the pipeline stops in global placement, and
        resizing can end below 65% utilisation.
@@ -290,13 +295,14 @@ pairs on A and X that the plan gives.
      - Taken. dldc4_1 and dlcm4_1 carry two such paths and will need their own ties.
      - ``signoff run`` (lef, pex) and the settle bench.
 
-6. Findings from the dldc4_1 schematic sizing
-=============================================
+6. Findings from the dldc4_1 sizing and layout
+==============================================
 
-The dldc4_1 schematic was sized with ``benches/schematic.tcl`` at tt and ss before its
-layout is drawn. Only the inverters, the shunt capacitors and the completion devices
-were free, and the sources, switches and code inverters kept their sizes. The findings
-are listed below.
+The dldc4_1 schematic was sized with ``benches/schematic.tcl`` at tt and ss, and the
+drawn cell was then measured with ``benches/settle.tcl`` on the netlist that
+``signoff extract`` writes, which carries the wiring and junction capacitance that the
+schematic lacks. The sources, switches and code inverters kept their sizes. The
+findings are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -307,38 +313,58 @@ are listed below.
      - Fix
      - Test or run
    * - 1
-     - Code 2 is faster than code 1 at every size that meets the fast row with room
-       for the layout. The sources that are on hold channel charge on the virtual rail,
-       which reaches N1 or N2 when the switch closes, and code 2 keeps the 4.80 um S0
-       source on. At a code 0 of 0.89 ns code 2 is 12 ps faster at tt and 15 ps at
-       ss. The inverters, the completion gates and both capacitors all trade about
-       0.03 to 0.1 ps of that step per ps of code 0 delay.
-     - Not fixed. The shunt capacitors are sized for the fast row, and the order would
-       need a PMOS capacitor of 0.95/1.75 um and a code 0 of 1.14 ns at tt.
-     - ``benches/schematic.tcl`` (weight_order = 0 at tt and ss) and
-       ``signoff/pending`` (plan:case:dldc4_1_order).
+     - The sources that are on hold channel charge on the virtual rail, which reaches
+       N1 or N2 when the switch closes. Code 2 keeps the 4.80 um S0 source on, and on
+       the draft schematic it was 12 ps faster than code 1 at a code 0 of 0.89 ns.
+     - The shunt PMOS capacitor is 0.95/0.60 um, and with the drawn completion paths
+       and drivers the order holds on the schematic by 5 ps at tt and 15 ps at ss, with
+       code 0 at 0.986 ns. A larger capacitor widens the margin and passes the fast
+       row's 1.0 ns (table below).
+     - ``benches/schematic.tcl dldc4_1`` (weight_order = 1 at tt and ss). The extracted
+       cell keeps the order (settle bench table, settled delays), and the specification
+       row ``dldc4_1_order`` waits for the sweep.
    * - 2
-     - The delay falls from code 3 to 4, 7 to 8 and 11 to 12, by 102, 281 and 253 ps at
-       tt. Codes 4, 8 and 12 turn the shorter sources off and keep the longer ones
-       on, as in dlcs1_1 (section 3, row 2). With 0.95/3.00 um PMOS capacitors the step
-       from 7 to 8 still falls by 233 ps.
+     - The delay falls from code 3 to 4 and from 7 to 8, on the schematic and on the
+       extracted cell. Codes 4 and 8 turn the shorter sources off and keep the longer
+       ones on, as in dlcs1_1 (section 3, row 2).
      - Not fixed. The sources keep their sizes, and ``dldc4_1_mono`` is a stretch row.
-     - ``benches/schematic.tcl`` (nonmono_steps = 5 at tt and ss).
+     - ``benches/schematic.tcl`` (nonmono_steps = 2 at tt and ss).
    * - 3
-     - With the first sizes the rise was 2.4% slower than the fall at code 0 (tt). The
-       rise path holds the PMOS of IV3 driving the load and the rise of C1 after the
-       slow fall of B1.
-     - IV1 and IV2 take two PMOS fingers of 0.95 um over a 0.45 um NMOS. The NOR PMOS on
-       the inverse input is 0.60/1.20 um, so that its gate on B1 slows the rise of B1
-       in the falling path. IV0 and IV3 keep one 0.95 um PMOS finger, because two left
-       1.8% at code 14.
-     - ``benches/schematic.tcl`` (rf_code0_pct = 0.83 at tt and 0.36 at ss).
+     - The extracted code 0 is 1.55 ns at tt, against 0.99 ns on the schematic, because
+       junction and wiring capacitance load N1, N2 and the virtual rails. The PMOS
+       sources at 0.45 um and the minimum switches set the current.
+     - Not fixed. The specification's ``dldc4_1_fast`` row waits for the sweep and
+       stands in ``signoff/pending``.
+     - ``signoff run`` (settle bench, settled delays of code 0).
+   * - 4
+     - With the completion paths alone the next edge at code 14 came 2.83% early at tt
+       and 2.52% at ss (fall-first). The switch that opens leaves charge on its virtual
+       rail, and with one long source on, the rail keeps it until the next edge.
+     - Each virtual rail has a clamp to its supply, gated by the input of the driver
+       of its switch, so it lets go before the switch closes. The recovery of VP2
+       still coupled into VP1 (2.07 fF) after its clamp let go, so the VP1 and VN1
+       lines keep to the supply side of their contacts and VP2 sits lower. The figure
+       fell to 1.00% at tt and 1.73% at ss.
+     - ``signoff run`` (row ``dldc4_1_settle``).
+   * - 5
+     - The net that crosses the sources from the left to the right half couples into
+       the inner rails. With C1 crossing beside VP2 its fall pushed VP2 down at the
+       start of every edge of CSI2, and code 14 rose and fell 10% apart on the extracted
+       cell.
+     - B1 crosses instead, IV2 sits beside the CSI2 switch, and B1 gates the clamps of
+       CSI2. B1 loads IV0 with its wire, so the holds of N1 (2 x 0.95 and 2 x 0.50 um)
+       are larger than those of N2 (2 x 0.45 um), which brings rise and fall of the
+       extracted cell within 1.8% at the codes sampled.
+     - Extracted delays of the settle bench (``signoff run``); the specification row
+       ``dldc4_1_rf`` waits for the sweep.
 
-The trade-off between the fast row and the order is listed in the following table. Each
-row changes the shunt capacitors of N1 and N2 alike and keeps every other size as
-committed, and the delays come from the schematic bench's deck at tt on copies of the
-CDL, which are not committed. The first sizes, with a 0.95/1.50 um PMOS capacitor,
-gave a code 0 of 1.015 ns and a step from code 1 to 2 of -4.0 ps.
+The trade-off between the fast row and the order on the draft schematic is listed in
+the following table. The draft fed the completion gates from A and B1 directly and had
+no rail clamps. Each row changes the shunt capacitors of N1 and N2 alike and keeps
+every other size of the draft, and the delays come from the schematic bench's deck at
+tt on copies of the draft CDL, which are not committed. A first sketch, with a
+0.95/1.50 um PMOS capacitor, gave a code 0 of 1.015 ns and a step from code 1 to 2 of
+-4.0 ps.
 
 .. list-table::
    :header-rows: 1
@@ -356,7 +382,7 @@ gave a code 0 of 1.015 ns and a step from code 1 to 2 of -4.0 ps.
      - 3.704
      - -19.2
      - 3-4 -108, 5-6 -22, 7-8 -285, 9-10 -22, 11-12 -354
-   * - 0.95/0.95 (committed)
+   * - 0.95/0.95
      - 0.55/0.50
      - 0.888
      - 5.104

@@ -530,7 +530,14 @@ proc dolay::sweep::settle_read {output codes} {
         error "dolay: [join $missing "\ndolay: "]"
     }
 
-    set keys {rise fall next_rise next_fall spacing_rise_first spacing_fall_first}
+    return [complete $table $codes \
+                {rise fall next_rise next_fall spacing_rise_first spacing_fall_first} \
+                figures "a settled %s of %s ns"]
+}
+
+# A run's table in the order of codes, every code asked for and no other,
+# with each key present and a positive rise and fall delay
+proc dolay::sweep::complete {table codes keys what positive} {
     foreach code [dict keys $table] {
         if {$code ni $codes} {
             error "dolay: the run gives code $code, which was not asked for"
@@ -539,7 +546,7 @@ proc dolay::sweep::settle_read {output codes} {
     set result [dict create]
     foreach code $codes {
         if {![dict exists $table $code]} {
-            error "dolay: the run gives no figures for code $code"
+            error "dolay: the run gives no $what for code $code"
         }
         foreach key $keys {
             if {![dict exists $table $code $key]} {
@@ -547,8 +554,9 @@ proc dolay::sweep::settle_read {output codes} {
             }
         }
         foreach key {rise fall} {
-            if {[dict get $table $code $key] <= 0} {
-                error "dolay: code $code has a settled $key of [dict get $table $code $key] ns"
+            set value [dict get $table $code $key]
+            if {$value <= 0} {
+                error "dolay: code $code has [format $positive $key $value]"
             }
         }
         dict set result $code [dict get $table $code]
@@ -697,24 +705,7 @@ proc dolay::sweep::delay_read {output codes} {
         error "dolay: [join $missing "\ndolay: "]"
     }
 
-    foreach code [dict keys $table] {
-        if {$code ni $codes} {
-            error "dolay: the run gives code $code, which was not asked for"
-        }
-    }
-    set result [dict create]
-    foreach code $codes {
-        if {![dict exists $table $code]} {
-            error "dolay: the run gives no delays for code $code"
-        }
-        foreach edge {rise fall} {
-            if {[dict get $table $code $edge] <= 0} {
-                error "dolay: code $code has a $edge delay of [dict get $table $code $edge] ns"
-            }
-        }
-        dict set result $code [dict get $table $code]
-    }
-    return $result
+    return [complete $table $codes {rise fall} delays "a %s delay of %s ns"]
 }
 
 proc dolay::sweep::mean {values} {

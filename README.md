@@ -36,12 +36,13 @@ a cell is built with:
 
 ## 3. Cells
 
-The cells drawn so far are listed in the following table. The width and area come from
-`make cells` and `signoff run signoff/dolay.toml` at commit ec92e34.
+The cells drawn so far are listed in the following table. The widths and areas come
+from `make cells` and `signoff run signoff/dolay.toml` at commit c5abd4d.
 
 | Cell | Function | Width (um) | Area (um2) | Sign-off |
 |---|---|---|---|---|
 | dlcs1_1 | one current-starved inverter (CSI) on N1, shunt capacitors, completion path and a restoring inverter | 27.14 | 73.82 | drc, abutment, lvs, pex, lef, original, logic, dlcs1_1_settle |
+| dldc4_1 | two CSIs in series (N1 and N2), each with shunt capacitors, completion path and virtual rail clamps, own well ties | 56.58 | 153.90 | drc, abutment, lvs, pex, lef, original, logic, dldc4_1_settle |
 
 The pins of the programmable cells are listed in the following table.
 
@@ -50,23 +51,89 @@ The pins of the programmable cells are listed in the following table.
 | A | input | request in |
 | X | output | delayed request, X = A for every legal code |
 | S3 to S0 | input | code, S3 most significant |
-| VPWR, VGND, VPB, VNB | supply | rails and wells |
+| VPWR, VGND | supply | rails |
+| VPB, VNB | supply | wells, on the tapless cells only |
 
 Code 0 is the fastest and the delay rises with the code. Code 15 turns every source off
-and is illegal. The cells are tapless and rely on the row's `tapvpwrvgnd_1` cells.
+and is illegal. dlcs1_1 is tapless and relies on the row's `tapvpwrvgnd_1` cells.
+dldc4_1 is wider than the tap gap and ties its own wells (section 10), so, like the
+kit's tap cells, it has no VPB or VNB pin and its devices have their bodies on the rails.
 
 N1 of dlcs1_1 carries an NMOS and a PMOS capacitor, because without them N1 takes most
 of its swing at once from the virtual rails and the code hardly changes the delay. The
 step from code 7 to 8 still lowers the delay. It is described in `doc/design_review.rst`
 and stands in `signoff/pending`.
 
-## 4. Completion path
+## 4. dldc4_1
+
+dldc4_1 is the series pair of directly controlled CSIs of the delay-element paper
+(Sec. III, Fig. 3a): A, IV1, CSI1, N1, IV0, IV2, CSI2, N2, IV3, X. Each edge of X passes
+one PMOS-limited and one NMOS-limited CSI, so rise and fall balance without a
+restoring stage of their own. Each CSI has its own eight sources, and four code
+inverters serve both. Its devices are listed in the following table.
+
+| Devices | Function | Sizes (W/L um) |
+|---|---|---|
+| PMOS sources | S3 to S0, per CSI | 0.45/0.60, 0.45/1.20, 0.45/2.40, 0.45/4.80 |
+| NMOS sources | SB3 to SB0, per CSI | 0.42/0.60, 0.42/1.20, 0.42/2.40, 0.42/4.80 |
+| Code inverters | SB = !S | P 0.45/0.15, N 0.42/0.15 |
+| CSI switches | A1 on CSI1, C1 on CSI2 | P 0.45/0.15, N 0.42/0.15 |
+| IV1, IV2 | drivers of the switches | P 2 x 0.95/0.15, N 0.45/0.15 |
+| IV0, IV3 | loads of N1 and N2 | P 2 x 0.95/0.15, N 0.55/0.15 |
+| Shunt capacitors | on N1 and on N2 | P 0.95/0.60, N 0.55/0.50 |
+| Rail clamps | VP1 and VN1 on A, VP2 and VN2 on B1 | P 0.95/0.15, N 0.45/0.15 |
+| Completion paths | on N1 and on N2 (section 5) | gates 0.45, NOR PMOS 0.60; holds 2 x 0.95 and 2 x 0.50 on N1, 2 x 0.45 on N2 |
+
+Each virtual rail has a clamp that holds it at its supply while its switch is open. The
+clamp is gated by the input of the driver of that switch, so it lets go one driver delay
+before the switch closes. The charge that an opening switch leaves on a rail with one
+long source on otherwise stayed there for the next edge, and with the rails of the two
+CSIs side by side, the recovery of one rail coupled into the other. Without clamps the
+next edge at code 14 came 2.8% early at tt. The completion paths take their inverse
+input from their own inverter (AB1 = !A1, AB2 = !C1), as on dlcs1_1.
+
+The sources of both CSIs lie in one strip per code bit pair, VP1, S, VPWR, S, VP2, with
+the code inverters beside them. VP1 and VN1 run in met1 over the source contacts, VP2
+and VN2 on the next tracks inwards. Under each of S2, S1 and S0, which sit over a long
+source gate, VP2 and VN2 drop into li1 along the gate, so the pin keeps three access
+points. B1 crosses the sources in met1 from IV0 on the left to IV2 on the right. The
+cell carries five tie columns, with left edges at 6.44, 17.94, 30.36, 41.86 and
+52.44 um.
+
+The schematic was sized with the schematic bench (section 6) before layout, against
+the targets of the specification's dldc4_1_fast and dldc4_1_slow rows at tt. The
+extracted cell is slower, because the schematic has no wiring and no junction
+capacitance. The delays of both, from the schematic bench and from the settle bench on
+the netlist that `signoff extract` writes, are listed in the following table (commit
+c5abd4d).
+
+| Netlist | Corner | Code 0 rise/fall (ns) | Code 7 rise/fall (ns) | Code 14 rise/fall (ns) | Slowest over fastest |
+|---|---|---|---|---|---|
+| schematic | tt | 0.990/0.981 | 1.504/1.477 | 6.175/6.087 | 6.22 |
+| schematic | ss | 1.702/1.696 | 2.553/2.519 | 10.531/10.421 | 6.16 |
+| extracted | tt | EXT_TT |
+| extracted | ss | EXT_SS |
+
+The extracted code 0 is about 1.5 ns at tt, over the 1.0 ns of the specification's
+dldc4_1_fast row, which the sweep of a later issue will measure. The PMOS sources at
+0.45 um, the minimum switches and the node wiring set that delay. On the extracted cell
+the single-bit steps are ordered S3 > S2 > S1 > S0 > 0, and the steps from code 3 to 4
+and from 7 to 8 lower the delay.
+
+Two planted faults change the layout recipe alone, and `lvs` catches both.
+
+| Fault | Patch | Change |
+|---|---|---|
+| swap_code_layout | `tests/faults/swap_code_layout.patch` | labels S0 and S3 exchanged |
+| short_source_layout | `tests/faults/short_source_layout.patch` | S0 sources of CSI1 drawn 2.00 um long |
+
+## 5. Completion path
 
 Once an edge of N1 has passed the restoring inverter, a hold device drives N1 the rest of
 the way to its rail and keeps it there until A moves again. A request that follows the
 previous X closely therefore starts from the same node state as one from rest. The path
 is drawn by the package's `completion` recipe command, which later CSI cells reuse, and
-is made of the devices in the following table.
+is made of the devices in the following table, with the sizes of dlcs1_1.
 
 | Devices | Function | Sizes (W/L um) |
 |---|---|---|
@@ -75,6 +142,10 @@ is made of the devices in the following table.
 | NOR2 | H = !(AB \| N1), high threshold on N1 | P 2 x 0.95/0.15 in series, N 2 x 0.5/0.15 |
 | PMOS hold | N1 to VPWR while G is low | 2 x 0.95/0.15 |
 | NMOS hold | N1 to VGND while H is high | 2 x 0.5/0.15 |
+
+The command takes narrower widths per device group, keeping each diffusion's rail-side
+edge. dldc4_1 uses it on N1 and N2 with the sizes of section 4, and draws the path on
+N1 mirrored (recipe command `mirrored`), so that its input faces IV1.
 
 The hold devices let go one inverter and one gate delay after A moves, so the next edge
 is held for that time. Because an edge from rest is held for the same time, the settled
@@ -87,17 +158,20 @@ session, with A driven through `sky130_fd_sc_hd__buf_1` and X loaded by four
 then places the next A edge 0.5 ns after X and measures that edge. It prints a table per
 code and `settle_short_pct`, the largest shortfall of a next delay against the settled
 one over codes and edge orders. signoff runs it on the extracted cell as the bench
-`settle_dlcs1_1`, and the project's row `dlcs1_1_settle` holds the figure to at most 2%
-at tt and ss:
+`settle_CELL`, and the project's rows `dlcs1_1_settle` and `dldc4_1_settle` hold the
+figure to at most 2% at tt and ss:
 
     tclsh benches/settle.tcl dlcs1_1
 
-The bench gave the figures below at commit ec92e34 (`signoff run signoff/dolay.toml`).
+The bench gave the figures below (`signoff run signoff/dolay.toml`, dlcs1_1 at commit
+ec92e34, dldc4_1 at commit c5abd4d).
 
-| Corner | settle_short_pct | Worst code and order | Code 0 rise/fall (ns) | Code 7 rise/fall (ns) | Code 14 rise/fall (ns) |
-|---|---|---|---|---|---|
-| tt | 0.099 | 8, fall-first | 0.717/1.917 | 0.986/2.963 | 3.526/15.761 |
-| ss | 0.156 | 8, fall-first | 1.260/3.297 | 1.769/4.970 | 6.334/26.048 |
+| Cell | Corner | settle_short_pct | Worst code and order | Code 0 rise/fall (ns) | Code 7 rise/fall (ns) | Code 14 rise/fall (ns) |
+|---|---|---|---|---|---|---|
+| dlcs1_1 | tt | 0.099 | 8, fall-first | 0.717/1.917 | 0.986/2.963 | 3.526/15.761 |
+| dlcs1_1 | ss | 0.156 | 8, fall-first | 1.260/3.297 | 1.769/4.970 | 6.334/26.048 |
+| dldc4_1 | tt | SET_TT |
+| dldc4_1 | ss | SET_SS |
 
 The fault `weak_hold_gate` (`tests/faults/weak_hold_gate.patch`) draws the NMOS of the
 A inverter and of the G decoder at 0.42 um in both layout and schematic. drc and lvs
@@ -105,7 +179,7 @@ still pass, and signoff's fault run shows the row failing, because the late PMOS
 gave 2.66% at ss (0.26% at tt). `reports/spacing.md` gives the shortfall against the
 spacing of A edges on the schematic at code 11, with and without the completion path.
 
-## 5. Schematic bench
+## 6. Schematic bench
 
 A cell's schematic is sized with the schematic bench before its layout is drawn. The
 bench converts `cells/CELL.cdl` into an ngspice netlist and runs every legal code at
@@ -135,20 +209,20 @@ imbalance.
 | nonmono_steps, falling_steps | steps to the next code whose delay falls | reported | tt, ss |
 
 The sized dldc4_1 schematic gave the figures in the following table
-(`tclsh benches/schematic.tcl dldc4_1`, and `benches/settle.tcl` on the converted
-schematic for the settle figure).
+(`tclsh benches/schematic.tcl dldc4_1` at commit c5abd4d).
 
-| Corner | Code 0 rise/fall (ns) | rf_code0_pct | Code 14 (ns) | range_ratio | Falling steps | settle_short_pct |
+| Corner | Code 0 rise/fall (ns) | rf_code0_pct | Code 14 (ns) | range_ratio | weight_order | Falling steps |
 |---|---|---|---|---|---|---|
-| tt | 0.892/0.884 | 0.83 | 5.104 | 5.75 | 1-2, 3-4, 5-6, 7-8, 11-12 | 0.091 |
-| ss | 1.530/1.524 | 0.36 | 8.731 | 5.72 | 1-2, 3-4, 5-6, 7-8, 11-12 | 0.203 |
+| tt | 0.990/0.981 | 0.92 | 6.131 | 6.22 | 1 | 3-4, 7-8 |
+| ss | 1.702/1.696 | 0.35 | 10.476 | 6.16 | 1 | 3-4, 7-8 |
 
-Every target passes, and the single-bit order does not hold, because code 2 is 12 ps
-faster than code 1 at tt. Charge held in the channels of the long sources reaches N1
-and N2 when a switch closes, and only a larger shunt capacitor outweighs it, at the
-cost of the fastest delay. `doc/design_review.rst`, section 6, gives the trade-off.
+Every target passes, and the fastest code lies 1.4% under its limit. Charge held in the
+channels of the long sources reaches N1 and N2 when a switch closes and shortens the
+codes with more source channel on. The single-bit order holds by 5 ps between codes 1
+and 2 at tt, and only a larger shunt capacitor widens that margin, at the cost of the
+fastest delay. `doc/design_review.rst`, section 6, gives the trade-off.
 
-## 6. Pins
+## 7. Pins
 
 Every signal pin is a vertical li1 strip at least 0.17 um wide, centred on an li1 x
 track of the sky130hd platform (x = 0.23 + 0.46k um in cell coordinates) and long
@@ -170,32 +244,35 @@ It writes its report and the OpenROAD log to `$SIGNOFF_DIR`, or else to a new fo
 under `build/pins/`. A point is on the grid when it lies on an li1 x track and on a met1
 y track. signoff runs it as the bench `pins` but voids its figure, because the bench
 reads no netlist, so `tests/pins.test` holds the figure to the specification's
-`pin_access` row. The bench gave the access points below for dlcs1_1 at commit ec92e34,
-the same in N and FS rows.
+`pin_access` row. The bench gave the access points below, dlcs1_1 at commit ec92e34 and
+dldc4_1 at commit c5abd4d, the same in N and FS rows.
 
-| Pin | On-grid access points | Strip (um) |
-|---|---|---|
-| A | 4 | x 15.41, y 0.765 to 1.955 |
-| S0 | 4 | x 11.73, y 0.765 to 1.955 |
-| S1 | 4 | x 6.67, y 0.765 to 1.955 |
-| S2 | 4 | x 3.45, y 0.765 to 1.955 |
-| S3 | 6 | x 0.23, y 0.425 to 2.295 |
-| X | 6 | x 26.45, y 0.255 to 2.465 |
+| Pin | dlcs1_1 points | dlcs1_1 strip (um) | dldc4_1 points | dldc4_1 strip (um) |
+|---|---|---|---|---|
+| A | 4 | x 15.41, y 0.765 to 1.955 | 3 | x 10.35, y 0.765 to 2.295 |
+| S0 | 4 | x 11.73, y 0.765 to 1.955 | 3 | x 19.55, y 0.765 to 1.955 |
+| S1 | 4 | x 6.67, y 0.765 to 1.955 | 3 | x 35.65, y 0.765 to 1.955 |
+| S2 | 4 | x 3.45, y 0.765 to 1.955 | 3 | x 34.73, y 0.765 to 1.955 |
+| S3 | 6 | x 0.23, y 0.425 to 2.295 | 3 | x 14.03, y 0.765 to 1.955 |
+| X | 6 | x 26.45, y 0.255 to 2.465 | 11 | x 54.97 and 55.89, y 1.285 to 2.465 |
 
-The strips of S2, S1 and S0 run over the middle of their long PMOS and NMOS source
-gates. The 0.60 um S3 gate leaves no room beside the strip for the SB poly contact, so
-S3 has its own column at the left edge, and A has its own column before the switch pair.
+On dlcs1_1 the strips of S2, S1 and S0 run over the middle of their long PMOS and NMOS
+source gates. The 0.60 um S3 gate leaves no room beside the strip for the SB poly
+contact, so S3 has its own column at the left edge, and A has its own column before the
+switch pair. On dldc4_1 every signal pin but X is crossed by met1 lines on three of its
+tracks (the virtual rails and B1, or A1, B1 and N1 at A) and keeps the other three.
 
-## 7. Build checks
+## 8. Build checks
 
 A build fails and removes the views of its cell when gencell draws a device other than
 the recipe asks, or when the LEF just written lacks a port of the schematic. gencell
 raises a width or length under the minimum to the minimum with no more than a printed
 warning, and it draws widths and lengths on a 10 nm grid, so W 0.425 um is refused too.
 Magic's LEF writer leaves out a port whose label lies on no li1, again without an
-error.
+error. A build also fails when the supply ports of the schematic do not fit the cell:
+VGND, VNB, VPB and VPWR for a tapless cell, VGND and VPWR alone for a cell with ties.
 
-## 8. Departures from minimum size
+## 9. Departures from minimum size
 
 The PMOS current sources of the CSI are 0.45 um wide rather than the minimum 0.42 um.
 The ss model of `sky130_fd_pr__pfet_01v8_hvt` stops ngspice with "Pclm is not positive"
@@ -203,7 +280,7 @@ at W 0.42 um for L 0.45 to 0.60 um, which would abort every ss run of the cell. 
 `tests/models.test` runs `op` on every device size a drawn cell uses at tt and ss, and
 shows the failing size.
 
-## 8. Well ties
+## 10. Well ties
 
 A cell wider than 27.14 um (59 sites) carries its own well ties, since the block's tap
 cells can't reach its middle. The recipe command `tie X` draws a tie column in the site
@@ -242,11 +319,11 @@ of a cell against the rules in the following table and fails with the rule named
 The clearance comes from n/psd.7, which keeps an implant 0.13 um from diffusion of the
 opposite kind. Neither Magic's rules nor the KLayout deck check it, so the build looks
 for device diffusion in the span that `tie` returns. A tie joins VPB to VPWR and VNB to
-VGND, and Magic's LEF writer gives ports on one net a single PIN. The LEF is therefore
-written with the tie contacts lifted, and keeps all four supply pins. LVS sees the same
-joins, so the schematic of a tied cell must make them too.
+VGND. A cell with ties therefore has the rails alone as supply pins, like the kit's
+`tapvpwrvgnd_1`, and its schematic puts the device bodies on VPWR and VGND. signoff's
+LVS refuses two ports on one net, and Magic's LEF writer would give them a single PIN.
 
-## 9. Open items
+## 11. Open items
 
 `signoff/pending` holds every open item, one row with its reason. It holds the cells,
 views, benches, faults and specification rows that are not built yet. No release is cut
