@@ -63,8 +63,9 @@ MMCP1 VPWR N1 VPWR VPWR pfet_01v8_hvt m=1 w=0.95 l=0.60
 MMCN2 VGND N2 VGND VGND nfet_01v8 m=1 w=0.55 l=0.50
 MMCP2 VPWR N2 VPWR VPWR pfet_01v8_hvt m=1 w=0.95 l=0.60
 * Completion path on N1, AB1 = !A1, as on dlcs1_1 (G = !(AB1 & N1) on the
-* PMOS hold, H = !(AB1 | N1) on the NMOS hold). Settle: the next edge of N1
-* comes at least one CSI2 delay after X, so the gates are near minimum width.
+* PMOS hold, H = !(AB1 | N1) on the NMOS hold). Settle: each node has at least
+* the delay of the other CSI to finish its swing before its next edge, so the
+* gates are near minimum width.
 * Balance: the layout loads B1 with its wire across the sources, which slows
 * the rise of X; holds of 2 x 0.95 um and 2 x 0.50 um on N1 against minimum
 * holds on N2 speed the PMOS-limited edge of CSI1 and slow its NMOS-limited
@@ -83,7 +84,7 @@ MMPC1 N1 G1 VPWR VPWR pfet_01v8_hvt m=2 w=0.95 l=0.15
 MMNC1 N1 H1 VGND VGND nfet_01v8 m=2 w=0.50 l=0.15
 * IV0 and IV3, equal loads of N1 and N2. Balance: IV3 drives the output load
 * and the hvt PMOS is the weaker side, so two 0.95 um PMOS fingers over a
-* minimum NMOS keep the rise and fall of X together at every code
+* 0.55 um NMOS keep the rise and fall of X together at every code
 MMPV0 B1 N1 VPWR VPWR pfet_01v8_hvt m=2 w=0.95 l=0.15
 MMNV0 B1 N1 VGND VGND nfet_01v8 m=1 w=0.55 l=0.15
 MMPV3 X N2 VPWR VPWR pfet_01v8_hvt m=2 w=0.95 l=0.15

@@ -117,6 +117,9 @@ proc stage {name kind x order} {
 proc driver {name kind clamp x} {
     variable stage
     lassign $stage($kind) pw nw fingers l
+    if {$fingers != 2} {
+        error "driver $kind has $fingers PMOS fingers where its strip draws 2"
+    }
     lassign [strip pfet $pw $x [pcentre $pw] \
                  [list MRP$clamp $l MP$name $l MP${name}B $l]] columns gates
     strip nfet $nw $x [ncentre $nw] [list MRN$clamp $l MN$name $l]
@@ -187,7 +190,8 @@ proc pair {a la b lb x {split 0}} {
 # first column place right of it.
 proc tie_after {x} {
     variable reach
-    set site [expr {ceil(([dolay::row::um $x] + 55) / 92.0) * 0.46}]
+    set left [dolay::row::um [expr {$x + $reach + $dolay::row::tie_clear}]]
+    set site [expr {ceil($left / 92.0) * 0.46}]
     lassign [tie $site] keep_left keep_right
     return [expr {$keep_right + $reach}]
 }
@@ -198,8 +202,10 @@ proc tie_after {x} {
 proc csi_switch {csi x input setback} {
     variable yp
     variable yn
-    lassign [strip pfet 0.45 $x $yp [list MPS$csi 0.15]] columns gates
-    strip nfet 0.42 $x $yn [list MNS$csi 0.15]
+    variable stage
+    lassign $stage(SW) pw nw fingers l
+    lassign [strip pfet $pw $x $yp [list MPS$csi $l]] columns gates
+    strip nfet $nw $x $yn [list MNS$csi $l]
     lassign $columns vp node
     set gate [lindex $gates 0]
     set contact [expr {$vp - $setback}]
@@ -245,7 +251,7 @@ proc track_in {name low high} {
     return $x
 }
 
-# Pin over the PMOS gate at gate: strip, and polycon on the S bar
+# Code pin at x: strip, and poly contact on the S bar below the PMOS gate
 proc code_pin {name x} {
     variable lane_s
     variable pin_high

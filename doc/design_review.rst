@@ -353,8 +353,9 @@ findings are listed below.
        cell.
      - B1 crosses instead, IV2 sits beside the CSI2 switch, and B1 gates the clamps of
        CSI2. B1 loads IV0 with its wire, so the holds of N1 (2 x 0.95 and 2 x 0.50 um)
-       are larger than those of N2 (2 x 0.45 um), which brings rise and fall of the
-       extracted cell within 1.8% at the codes sampled.
+       are larger than those of N2 (2 x 0.45 um). Rise and fall of the extracted cell
+       lie within 2.05% at every code at tt, and 3.73% apart at code 14 at ss, over the
+       3% of the rf row.
      - Extracted delays of the settle bench (``signoff run``); the specification row
        ``dldc4_1_rf`` waits for the sweep.
 

@@ -37,7 +37,7 @@ a cell is built with:
 ## 3. Cells
 
 The cells drawn so far are listed in the following table. The widths and areas come
-from `make cells` and `signoff run signoff/dolay.toml` at commit c5abd4d.
+from `make cells` and `signoff run signoff/dolay.toml` at commit f4c71da.
 
 | Cell | Function | Width (um) | Area (um2) | Sign-off |
 |---|---|---|---|---|
@@ -111,14 +111,16 @@ c5abd4d).
 |---|---|---|---|---|---|
 | schematic | tt | 0.990/0.981 | 1.504/1.477 | 6.175/6.087 | 6.22 |
 | schematic | ss | 1.702/1.696 | 2.553/2.519 | 10.531/10.421 | 6.16 |
-| extracted | tt | EXT_TT |
-| extracted | ss | EXT_SS |
+| extracted | tt | 1.565/1.538 | 2.227/2.216 | 7.564/7.721 | 4.93 |
+| extracted | ss | 2.737/2.696 | 3.872/3.859 | 13.521/14.035 | 5.07 |
 
-The extracted code 0 is about 1.5 ns at tt, over the 1.0 ns of the specification's
+The extracted code 0 is 1.55 ns at tt, over the 1.0 ns of the specification's
 dldc4_1_fast row, which the sweep of a later issue will measure. The PMOS sources at
-0.45 um, the minimum switches and the node wiring set that delay. On the extracted cell
-the single-bit steps are ordered S3 > S2 > S1 > S0 > 0, and the steps from code 3 to 4
-and from 7 to 8 lower the delay.
+0.45 um, the minimum switches and the junction and wiring capacitance of N1, N2 and the
+virtual rails set that delay. On the extracted cell the single-bit steps are ordered
+S3 > S2 > S1 > S0 > 0 at tt and ss, and the steps from code 3 to 4 and from 7 to 8
+lower the delay. Rise and fall lie within 2.05% of each other at every code at tt,
+and 3.73% apart at code 14 at ss.
 
 Two planted faults change the layout recipe alone, and `lvs` catches both.
 
@@ -164,14 +166,14 @@ figure to at most 2% at tt and ss:
     tclsh benches/settle.tcl dlcs1_1
 
 The bench gave the figures below (`signoff run signoff/dolay.toml`, dlcs1_1 at commit
-ec92e34, dldc4_1 at commit c5abd4d).
+ec92e34, dldc4_1 at commit f4c71da).
 
 | Cell | Corner | settle_short_pct | Worst code and order | Code 0 rise/fall (ns) | Code 7 rise/fall (ns) | Code 14 rise/fall (ns) |
 |---|---|---|---|---|---|---|
 | dlcs1_1 | tt | 0.099 | 8, fall-first | 0.717/1.917 | 0.986/2.963 | 3.526/15.761 |
 | dlcs1_1 | ss | 0.156 | 8, fall-first | 1.260/3.297 | 1.769/4.970 | 6.334/26.048 |
-| dldc4_1 | tt | SET_TT |
-| dldc4_1 | ss | SET_SS |
+| dldc4_1 | tt | 1.000 | 14, fall-first | 1.565/1.538 | 2.227/2.216 | 7.564/7.721 |
+| dldc4_1 | ss | 1.727 | 14, fall-first | 2.737/2.696 | 3.872/3.859 | 13.521/14.035 |
 
 The fault `weak_hold_gate` (`tests/faults/weak_hold_gate.patch`) draws the NMOS of the
 A inverter and of the G decoder at 0.42 um in both layout and schematic. drc and lvs
@@ -209,7 +211,7 @@ imbalance.
 | nonmono_steps, falling_steps | steps to the next code whose delay falls | reported | tt, ss |
 
 The sized dldc4_1 schematic gave the figures in the following table
-(`tclsh benches/schematic.tcl dldc4_1` at commit c5abd4d).
+(`tclsh benches/schematic.tcl dldc4_1` at commit f4c71da).
 
 | Corner | Code 0 rise/fall (ns) | rf_code0_pct | Code 14 (ns) | range_ratio | weight_order | Falling steps |
 |---|---|---|---|---|---|---|
@@ -245,7 +247,7 @@ under `build/pins/`. A point is on the grid when it lies on an li1 x track and o
 y track. signoff runs it as the bench `pins` but voids its figure, because the bench
 reads no netlist, so `tests/pins.test` holds the figure to the specification's
 `pin_access` row. The bench gave the access points below, dlcs1_1 at commit ec92e34 and
-dldc4_1 at commit c5abd4d, the same in N and FS rows.
+dldc4_1 at commit f4c71da, the same in N and FS rows.
 
 | Pin | dlcs1_1 points | dlcs1_1 strip (um) | dldc4_1 points | dldc4_1 strip (um) |
 |---|---|---|---|---|
