@@ -4,6 +4,7 @@
 
 namespace eval dolay::sweep {
     variable count 0
+    variable number {([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)}
 
     # Bench cells of the kit
     variable driver     sky130_fd_sc_hd__buf_1
@@ -484,22 +485,29 @@ proc dolay::sweep::settle_body {vdd} {
 }]
 }
 
+# Lines of a bench's output that start with its prefix, without the line
+# that starts each code
+proc dolay::sweep::bench_lines {output prefix} {
+    set result {}
+    foreach line [split $output \n] {
+        set line [string trim $line]
+        if {![regexp "^$prefix\\M" $line] || [regexp "^$prefix code \\d+ start\$" $line]} {
+            continue
+        }
+        lappend result $line
+    }
+    return $result
+}
+
 # Table of the settle run, a dict by code of rise, fall, next_rise,
 # next_fall, spacing_rise_first and spacing_fall_first (ns). Any line of the
 # bench that does not parse, an edge that did not arrive and a code without
 # every figure fail.
 proc dolay::sweep::settle_read {output codes} {
-    set number {([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)}
+    variable number
     set table [dict create]
     set missing {}
-    foreach line [split $output \n] {
-        set line [string trim $line]
-        if {![regexp {^settle\M} $line]} {
-            continue
-        }
-        if {[regexp {^settle code (\d+) start$} $line]} {
-            continue
-        }
+    foreach line [bench_lines $output settle] {
         if {[regexp "^settle code (\\d+) settled rise $number fall $number\$" $line \
                  -> code rise fall]} {
             set values [list rise $rise fall $fall]
@@ -676,17 +684,10 @@ proc dolay::sweep::delay_body {vdd} {
 # Table of a delay run, a dict by code of rise and fall (ns). A line that
 # does not parse, an edge that did not arrive and a missing code fail.
 proc dolay::sweep::delay_read {output codes} {
-    set number {([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)}
+    variable number
     set table [dict create]
     set missing {}
-    foreach line [split $output \n] {
-        set line [string trim $line]
-        if {![regexp {^delay\M} $line]} {
-            continue
-        }
-        if {[regexp {^delay code (\d+) start$} $line]} {
-            continue
-        }
+    foreach line [bench_lines $output delay] {
         if {[regexp "^delay code (\\d+) missing (rise|fall) within $number\$" \
                  $line -> code edge window]} {
             lappend missing "code [scan $code %d]: the $edge of X did not arrive within $window ns"
