@@ -106,15 +106,8 @@ rail [lindex $vn 0] [lindex $vn end] [expr {$yvn - 0.115}] [expr {$yvn + 0.115}]
 # Completion path on N1
 #-----------------------------------------------------------------------------
 
-set hold [completion C [expr {$n1 + 0.57}]]
+set hold [completion_after C $gate $n1]
 set node_track $dolay::complete::node_track
-
-# A passes above the IB contact to the inverter gate; N1 joins the node track
-rect poly [expr {$gate - 0.075}] 1.60 [expr {[dict get $hold input] + 0.075}] 1.75
-mcon $n1 1.85
-rect metal1 [expr {$n1 - 0.115}] 1.85 [expr {$n1 + 0.115}] [expr {$node_track + 0.145}]
-rect metal1 [expr {$n1 - 0.115}] [expr {$node_track - 0.145}] [dict get $hold node_pad] \
-            [expr {$node_track + 0.145}]
 
 #-----------------------------------------------------------------------------
 # Shunt capacitors and restoring inverter, all gates on N1

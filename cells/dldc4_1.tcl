@@ -447,15 +447,8 @@ foreach y [list $y_vp2 $y_vn2] {
 # Completion path on N2
 #-----------------------------------------------------------------------------
 
-set hold2 [completion 2 [expr {$n2 + 0.57}] $completion_sizes2]
+set hold2 [completion_after 2 $gate $n2 $completion_sizes2]
 set node_track $dolay::complete::node_track
-
-# C1 passes above the IB contact to the inverter gate; N2 joins the node track
-rect poly [expr {$gate - 0.075}] 1.60 [expr {[dict get $hold2 input] + 0.075}] 1.75
-mcon $n2 1.85
-rect metal1 [expr {$n2 - 0.115}] 1.85 [expr {$n2 + 0.115}] [expr {$node_track + 0.145}]
-rect metal1 [expr {$n2 - 0.115}] [expr {$node_track - 0.145}] [dict get $hold2 node_pad] \
-            [expr {$node_track + 0.145}]
 
 #-----------------------------------------------------------------------------
 # Shunt capacitors on N2 and IV3

@@ -194,6 +194,21 @@ proc dolay::complete::gates {prefix x {sizes {}}} {
     return [dict create input $input node_pad $pad node $node contact $contact]
 }
 
+# Completion path right of a CSI switch whose gate is at gate and whose node
+# column is at node: the gate's poly runs above the IB contact to the input,
+# and the node rises in met1 to the node track. Returns the dict of gates.
+proc dolay::complete::after_switch {prefix gate node {sizes {}}} {
+    variable node_track
+    set hold [gates $prefix [expr {$node + 0.57}] $sizes]
+    dolay::wire::rect poly [expr {$gate - 0.075}] 1.60 [expr {[dict get $hold input] + 0.075}] 1.75
+    dolay::wire::mcon $node 1.85
+    dolay::wire::rect metal1 [expr {$node - 0.115}] 1.85 [expr {$node + 0.115}] \
+                             [expr {$node_track + 0.145}]
+    dolay::wire::rect metal1 [expr {$node - 0.115}] [expr {$node_track - 0.145}] \
+                             [dict get $hold node_pad] [expr {$node_track + 0.145}]
+    return $hold
+}
+
 # li1 from a column's PMOS contact up to VPWR and from its NMOS contact down
 # to VGND; an empty centre leaves that side alone
 proc dolay::complete::tie {column pcentre ncentre} {

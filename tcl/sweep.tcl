@@ -439,7 +439,8 @@ proc dolay::sweep::settle_body {vdd} {
         "  meas tran txf1 when v(xf)=$half fall=1" \
         "  meas tran taf2 when v(af)=$half rise=1"] \n]
 
-    return [string map [list @SETTLED@ $settled @NEXT@ $next @PLACED@ $placed {*}$map] {
+    return [string map [list @SETTLED@ $settled @NEXT@ $next @PLACED@ $placed \
+                            @EDGES@ [edge_delays $half] {*}$map] {
   echo settle code $code start
 
   * Settled edges
@@ -447,12 +448,7 @@ proc dolay::sweep::settle_body {vdd} {
   alter @vinf[pulse] = [ @VDD@ 0 @START@ @RAMP@ @RAMP@ 1 2 ]
   set stop = @WINDOW@
 @SETTLED@
-  meas tran tar when v(ar)=@HALF@ rise=1
-  meas tran txr when v(xr)=@HALF@ rise=1
-  meas tran taf when v(af)=@HALF@ fall=1
-  meas tran txf when v(xf)=@HALF@ fall=1
-  let rise = (txr - tar) * 1e9
-  let fall = (txf - taf) * 1e9
+@EDGES@
   echo settle code $code settled rise $&rise fall $&fall
 
   * Second edges from the settled buffer delays
@@ -658,6 +654,17 @@ proc dolay::sweep::edges {vdd} {
     return [list [list r "pulse(0 $vdd $edge)"] [list f "pulse($vdd 0 $edge)"]]
 }
 
+# Deck lines that give rise and fall (ns) of the r and f copies from rest
+proc dolay::sweep::edge_delays {half} {
+    return [string trim [string map [list @HALF@ $half] {
+  meas tran tar when v(ar)=@HALF@ rise=1
+  meas tran txr when v(xr)=@HALF@ rise=1
+  meas tran taf when v(af)=@HALF@ fall=1
+  meas tran txf when v(xf)=@HALF@ fall=1
+  let rise = (txr - tar) * 1e9
+  let fall = (txf - taf) * 1e9}] \n]
+}
+
 # Control body of the delay deck: rise and fall from rest of each code
 proc dolay::sweep::delay_body {vdd} {
     variable window
@@ -667,16 +674,12 @@ proc dolay::sweep::delay_body {vdd} {
         rise "v(xr)[format $last xr] gt $half" \
         fall "v(xf)[format $last xf] lt $half"]]
 
-    return [string map [list @WAIT@ $wait @HALF@ $half @WINDOW@ $window] {
+    return [string map [list @WAIT@ $wait @EDGES@ [edge_delays $half] @HALF@ $half \
+                            @WINDOW@ $window] {
   echo delay code $code start
   set stop = @WINDOW@
 @WAIT@
-  meas tran tar when v(ar)=@HALF@ rise=1
-  meas tran txr when v(xr)=@HALF@ rise=1
-  meas tran taf when v(af)=@HALF@ fall=1
-  meas tran txf when v(xf)=@HALF@ fall=1
-  let rise = (txr - tar) * 1e9
-  let fall = (txf - taf) * 1e9
+@EDGES@
   echo delay code $code rise $&rise fall $&fall
 }]
 }
