@@ -1,4 +1,4 @@
-dlcs1_1 code 1 rise and fall delay at tt, written out by hand
+dlcs1_1 code 1 rise and fall delay at tt, a deck apart from the bench
 *-----------------------------------------------------------------------------
 * schematic_hand.sp: one code of the schematic bench, for comparison
 *-----------------------------------------------------------------------------
