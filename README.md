@@ -87,13 +87,15 @@ inverters serve both. Its devices are listed in the following table.
 Each virtual rail has a clamp that holds it at its supply while its switch is open. The
 clamp is gated by the input of the driver of that switch, so it lets go one driver delay
 before the switch closes. The charge that an opening switch leaves on a rail with one
-long source on otherwise stayed there for the next edge, and with the rails of the two
-CSIs side by side, the recovery of one rail coupled into the other. Without clamps the
-next edge at code 14 came 2.8% early at tt. The completion paths take their inverse
-input from their own inverter (AB1 = !A1, AB2 = !C1), as on dlcs1_1.
+long source on otherwise stays there until the next edge, and without clamps the next
+edge at code 14 came 2.8% early at tt. The recovery of VP2 after an edge also coupled
+into VP1 once its clamp had let go, so the VP1 and VN1 lines keep to the supply side of
+their contacts, away from VP2 and VN2. The completion paths take their inverse input
+from their own inverter (AB1 = !A1, AB2 = !C1), as on dlcs1_1.
 
-The sources of both CSIs lie in one strip per code bit pair, VP1, S, VPWR, S, VP2, with
-the code inverters beside them. VP1 and VN1 run in met1 over the source contacts, VP2
+The sources of both CSIs lie in one strip per pair of code bits, VP1, S, VPWR, S, VP2
+for the first bit and the mirror image for the second, with the code inverters at the
+ends. The strip of S3 and S0 is parted at VP2 by a tie column. VP1 and VN1 run in met1 over the source contacts, VP2
 and VN2 on the next tracks inwards. Under each of S2, S1 and S0, which sit over a long
 source gate, VP2 and VN2 drop into li1 along the gate, so the pin keeps three access
 points. B1 crosses the sources in met1 from IV0 on the left to IV2 on the right. The
@@ -105,7 +107,7 @@ the targets of the specification's dldc4_1_fast and dldc4_1_slow rows at tt. The
 extracted cell is slower, because the schematic has no wiring and no junction
 capacitance. The delays of both, from the schematic bench and from the settle bench on
 the netlist that `signoff extract` writes, are listed in the following table (commit
-c5abd4d).
+f4c71da).
 
 | Netlist | Corner | Code 0 rise/fall (ns) | Code 7 rise/fall (ns) | Code 14 rise/fall (ns) | Slowest over fastest |
 |---|---|---|---|---|---|
