@@ -66,7 +66,6 @@ proc dolay::recipe::polycon {args} { dolay::wire::polycon {*}$args }
 proc dolay::recipe::mcon    {args} { dolay::wire::mcon {*}$args }
 proc dolay::recipe::completion {args} { dolay::complete::gates {*}$args }
 proc dolay::recipe::completion_after {args} { dolay::complete::after_switch {*}$args }
-proc dolay::recipe::flip    {args} { dolay::wire::flip {*}$args }
 
 # Body drawn as its mirror image about x = at
 proc dolay::recipe::mirrored {at body} {

@@ -113,4 +113,28 @@ test grid-track-1 {track at or right of a place} -body {
     lmap x {0 0.23 0.235 11.5 11.73} { dolay::wire::track $x }
 } -result {0.23 0.23 0.69 11.73 11.73}
 
+#-----------------------------------------------------------------------------
+# Mirrored drawing
+#-----------------------------------------------------------------------------
+
+test grid-flip-1 {outside a mirrored body x stays} -body {
+    dolay::wire::flip 0.5
+} -result 0.5
+
+test grid-flip-2 {inside a mirrored body x is reflected about the axis} -body {
+    dolay::wire::mirrored 2.0 {
+        set inside [list [dolay::wire::flip 0.5] [dolay::wire::flip 3.115]]
+    }
+    list $inside [dolay::wire::flip 0.5]
+} -result {{3.5 0.885} 0.5}
+
+test grid-flip-3 {mirrored bodies do not nest} -body {
+    dolay::wire::mirrored 2.0 { dolay::wire::mirrored 1.0 {} }
+} -returnCodes error -result {mirrored drawing does not nest}
+
+test grid-flip-4 {a body that fails leaves no axis behind} -body {
+    catch {dolay::wire::mirrored 2.0 { error stop }}
+    dolay::wire::flip 0.5
+} -result 0.5
+
 cleanupTests
