@@ -8,7 +8,7 @@ export FLOW_HOME
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS     := $(basename $(notdir $(wildcard cells/*.tcl)))
 
-.PHONY: all cells views test clean
+.PHONY: all cells views sweep test clean
 
 all: cells
 
@@ -26,6 +26,15 @@ build:
 views: cells
 	mkdir -p lef
 	cp $(CELLS:%=build/lef/%.lef) lef/
+
+# Every code of every drawn cell at tt and ss, on the extracted netlists
+sweep: cells
+	signoff extract signoff/dolay.toml $(CELLS)
+	for cell in $(CELLS); do \
+		echo 'lappend auto_path .; package require dolay' \
+			"; if {[catch {dolay::sweep $$cell} message]} {puts stderr \$$message; exit 1}" | \
+			tclsh || exit 1; \
+	done
 
 test:
 	tclsh tests/all.tcl

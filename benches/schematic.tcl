@@ -36,7 +36,7 @@ set status [catch {
 
     # One ngspice run per corner
     set figures [dict create]
-    dict for {corner setting} $dolay::models::corners {
+    dict for {corner setting} $dolay::sweep::corners {
         set vdd    [dict get $setting vdd]
         set temp   [dict get $setting temp]
         set header [file join $folder $corner.spice]

@@ -70,8 +70,11 @@ not exist yet says so, and its item stands in ``signoff/pending``.
      - medium
      - Energy and internal power subtract the idle power of the same code and input
        level over the window.
-     - Not built yet. The hand calculation of one dlcm4_1 transition waits for the
-       sweep and stands in ``signoff/pending`` (plan:test:ept_hand).
+     - ``tests/sweep.test``: sweep-energy-1 works the energy of both edges of one row
+       by hand with idle powers of 1000 and 2000 nW, so that swapped input levels
+       show, and sweep-hand-3 holds the rising edge of a test buffer to C V^2 of its
+       switched capacitance within 20% (6% seen). The hand calculation of one dlcm4_1
+       transition waits for dlcm4_1 (plan:test:ept_hand).
    * - 7
      - The Verilog model had no specify paths, so an SDF-annotated run had zero delay.
      - medium
@@ -82,14 +85,21 @@ not exist yet says so, and its item stands in ``signoff/pending``.
      - medium
      - Windows set by count from the weakest source and extended at most three times; a
        late edge at vnear is a measured result.
-     - Not built yet (plan:bench:sweep).
+     - ``dolay::sweep`` (README section 12): windows grow from 40 ns to at most
+       2.56 us, and a late edge at vnear gives ``near_ok`` 0. ``tests/sweep.test``:
+       sweep-window-1 to 3 run behavioural cells whose edge comes 2.5 us or 2.6 us
+       after A at 1.0 V, or 2.6 us after A at 1.8 V, which is measured, late at vnear
+       and a failed bench, in that order; sweep-near-1, sweep-nominal-1 and
+       sweep-bench-3 and 4 do the same from CSV files and canned ngspice output.
    * - 9
      - A source shortened to 4.40 um escapes every row.
      - medium
      - The planted length is 2.00 um and the fault names dldc4_1_order alone.
      - The fault ``short_source_layout`` draws the S0 sources of CSI1 2.00 um long in
-       the layout alone, and ``lvs`` catches it. ``short_source_both`` waits for the
-       sweep of dldc4_1 (plan:fault:short_source_both).
+       the layout alone, and ``lvs`` catches it. ``short_source_both`` draws them so in
+       the layout and the schematic, and ``dldc4_1_order`` fails at tt (at ss the order
+       still holds). ``swap_code_both`` exchanges S0 and S3 in both, and the same row
+       fails at tt and ss.
    * - 10
      - The first sketch of dldc4_1 reached 4% rise and fall mismatch at code 14.
      - medium
@@ -97,8 +107,9 @@ not exist yet says so, and its item stands in ``signoff/pending``.
        1.5% at code 0 before layout.
      - ``benches/schematic.tcl dldc4_1`` gives 0.92% at tt and 0.35% at ss at code 0,
        and at most 2.18% over every code at tt. On the extracted cell the completion
-       holds offset the load of B1 (section 6, row 5); the specification's
-       ``dldc4_1_rf`` row waits for the sweep.
+       holds offset the load of B1 (section 6, row 5). The sweep bench gives
+       ``dldc4_1_rf`` 2.05% at tt and 3.73% at ss (code 14), so the row stands in
+       ``signoff/pending`` for the halves issue.
    * - 11
      - With the platform's placement density the pipeline stops in global placement, and
        resizing can end below 65% utilisation.
@@ -167,8 +178,8 @@ delay rows have a bench. The findings are listed below.
        inversion at the start of either edge (delay-element paper, Sec. III, where a
        shunt capacitor serves the same end).
      - ``tests/delay.test`` (delay-order-1) holds the steps from code 0 in the order
-       S3 > S2 > S1 > S0 > 0 on the schematic. The dlcs1_1_order row waits for the
-       sweep bench.
+       S3 > S2 > S1 > S0 > 0 on the schematic. The sweep bench holds the extracted
+       cell to the ``dlcs1_1_order`` row, which passes at tt and ss.
    * - 2
      - The delay fell from code 3 to 4 (2.4%) and from code 7 to 8 (8.0%) on the
        schematic. The charge that the rails share into N1 grows with the channel area
@@ -321,21 +332,22 @@ findings are listed below.
        code 0 at 0.986 ns. A larger capacitor widens the margin and passes the fast
        row's 1.0 ns (table below).
      - ``benches/schematic.tcl dldc4_1`` (weight_order = 1 at tt and ss). The extracted
-       cell keeps the order (settle bench table, settled delays), and the specification
-       row ``dldc4_1_order`` waits for the sweep.
+       cell keeps the order by 17 ps at tt and 39 ps at ss, and the sweep bench
+       passes the row ``dldc4_1_order``.
    * - 2
      - The delay falls from code 3 to 4 and from 7 to 8, on the schematic and on the
        extracted cell. Codes 4 and 8 turn the shorter sources off and keep the longer
        ones on, as in dlcs1_1 (section 3, row 2).
      - Not fixed. The sources keep their sizes, and ``dldc4_1_mono`` is a stretch row.
-     - ``benches/schematic.tcl`` (nonmono_steps = 2 at tt and ss).
+     - ``benches/schematic.tcl`` (nonmono_steps = 2 at tt and ss), and the sweep bench
+       on the extracted cell (the same two steps at tt and ss).
    * - 3
      - The extracted code 0 is 1.55 ns at tt, against 0.99 ns on the schematic, because
        junction and wiring capacitance load N1, N2 and the virtual rails. The PMOS
        sources at 0.45 um and the minimum switches set the current.
-     - Not fixed. The specification's ``dldc4_1_fast`` row waits for the sweep and
-       stands in ``signoff/pending``.
-     - ``signoff run`` (settle bench, settled delays of code 0).
+     - Not fixed. The specification's ``dldc4_1_fast`` row stands in
+       ``signoff/pending`` for the halves issue.
+     - The sweep bench of ``signoff run`` (``tpd_min_ns`` = 1.552 ns at tt).
    * - 4
      - With the completion paths alone the next edge at code 14 came 2.83% early at tt
        and 2.52% at ss (fall-first). The switch that opens leaves charge on its virtual
@@ -356,8 +368,8 @@ findings are listed below.
        are larger than those of N2 (2 x 0.45 um). Rise and fall of the extracted cell
        lie within 2.05% at every code at tt, and 3.73% apart at code 14 at ss, over the
        3% of the rf row.
-     - Extracted delays of the settle bench (``signoff run``); the specification row
-       ``dldc4_1_rf`` waits for the sweep.
+     - The sweep bench of ``signoff run`` (``rf_mismatch_pct`` 2.05% at tt and 3.73%
+       at ss); the row ``dldc4_1_rf`` stands in ``signoff/pending``.
 
 The trade-off between the fast row and the order on the draft schematic is listed in
 the following table. The draft fed the completion gates from A and B1 directly and had

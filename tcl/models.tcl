@@ -5,12 +5,6 @@
 namespace eval dolay::models {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Corner   supply   temperature
-    variable corners {
-        tt     {vdd 1.8  temp 25}
-        ss     {vdd 1.6  temp 100}
-    }
-
     # Smallest drain current (A)
     variable floor   1e-9
     variable runs
@@ -127,7 +121,7 @@ proc dolay::models::label {device} {
 # One deck for a list of {model w l} devices. Every device conducts with its
 # gate at the rail and its drain current read through its own source Vd<n>.
 proc dolay::models::deck {devices corner} {
-    variable corners
+    variable ::dolay::sweep::corners
     if {![dict exists $corners $corner]} {
         error "dolay: unknown corner '$corner' (known: [dict keys $corners])"
     }

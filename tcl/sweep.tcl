@@ -3,6 +3,7 @@
 #-----------------------------------------------------------------------------
 
 namespace eval dolay::sweep {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable count 0
     variable number {([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)}
 
@@ -20,6 +21,24 @@ namespace eval dolay::sweep {
     variable extensions 3
     variable growth     4
     variable points     300
+
+    # Corner   supply   temperature
+    variable corners {
+        tt     {vdd 1.8  temp 25}
+        ss     {vdd 1.6  temp 100}
+    }
+
+    # Code sweep: near-threshold supply (V), share of the swing that counts
+    # as arrived, slower edge to first window of the next supply, and the CSV
+    # columns
+    variable near       1.0
+    variable swing      0.9
+    variable reach      100
+    variable columns {
+        code supply vdd_v window_ns rise_arrived fall_arrived rise_ns fall_ns
+        a_rise_ns a_fall_ns charge_rise_fc charge_fall_fc load_charge_fc
+        idle_low_nw idle_high_nw
+    }
 
     # Settle bench: A edge after X and its tolerance (s)
     variable spacing    0.5e-9
@@ -229,10 +248,24 @@ proc dolay::sweep::header {corner temp} {
     return ".lib [library] $corner\n.temp $temp\n"
 }
 
+# Lines that set the code sources to the bits of $code at a supply level
+proc dolay::sweep::code_levels {bits level} {
+    set lines {}
+    foreach bit $bits {
+        set node [string tolower $bit]
+        set index [string range $bit 1 end]
+        lappend lines "  let $node = $level * (floor(\$code / [expr {1 << $index}]) % 2)"
+        lappend lines "  alter v$node dc = \$&$node"
+    }
+    return $lines
+}
+
 # Testbench deck. Each copy is {suffix source}, where source drives the
 # buffer input in$suffix; the DUT takes a$suffix and drives x$suffix into the
-# fan-out. The body runs once per code with the code pins already set.
-proc dolay::sweep::deck {title header netlist cell vdd codes copies body} {
+# fan-out. The body runs once per code with the code pins already set. A
+# metered deck feeds each DUT through vsup$suffix and its fan-out through
+# vload$suffix, both 0 V sources, so that their currents can be integrated.
+proc dolay::sweep::deck {title header netlist cell vdd codes copies body {metered 0}} {
     variable driver
     variable load
     variable fanout
@@ -243,14 +276,6 @@ proc dolay::sweep::deck {title header netlist cell vdd codes copies body} {
     set buffer [ports $kit $driver]
     set loaded [ports $kit $load]
     set rails  [list VPWR vdd VPB vdd VGND 0 VNB 0]
-
-    # a cell that ties its own wells has the rails alone
-    set supplies {}
-    foreach {name node} $rails {
-        if {[lsearch -nocase $ports $name] >= 0} {
-            lappend supplies $name $node
-        }
-    }
 
     set lines [list $title \
         ".include $header" \
@@ -271,27 +296,36 @@ proc dolay::sweep::deck {title header netlist cell vdd codes copies body} {
 
     foreach copy $copies {
         lassign $copy suffix source
+        set supply vdd
+        set output x$suffix
         lappend lines "" "* Testbench $suffix" "vin$suffix in$suffix 0 $source"
+        if {$metered} {
+            set supply vpwr$suffix
+            set output xl$suffix
+            lappend lines "vsup$suffix vdd $supply 0" "vload$suffix x$suffix $output 0"
+        }
         lappend lines [instance xdriver$suffix $driver $buffer \
             [list A in$suffix X a$suffix {*}$rails]]
-        set nodes [list A a$suffix X x$suffix {*}$supplies]
+
+        # a cell that ties its own wells has the rails alone
+        set nodes [list A a$suffix X x$suffix]
+        foreach {name node} [list VPWR $supply VPB $supply VGND 0 VNB 0] {
+            if {[lsearch -nocase $ports $name] >= 0} {
+                lappend nodes $name $node
+            }
+        }
         foreach bit $bits {
             lappend nodes $bit [string tolower $bit]
         }
         lappend lines [instance xdut$suffix $cell $ports $nodes]
         for {set index 1} {$index <= $fanout} {incr index} {
             lappend lines [instance xload$suffix$index $load $loaded \
-                [list A x$suffix Y y$suffix$index {*}$rails]]
+                [list A $output Y y$suffix$index {*}$rails]]
         }
     }
 
     lappend lines "" .control "set num_threads=1" "foreach code [join $codes]"
-    foreach bit $bits {
-        set node [string tolower $bit]
-        set index [string range $bit 1 end]
-        lappend lines "  let $node = $vdd * (floor(\$code / [expr {1 << $index}]) % 2)"
-        lappend lines "  alter v$node dc = \$&$node"
-    }
+    lappend lines {*}[code_levels $bits $vdd]
     foreach line [split [string trim $body \n] \n] {
         lappend lines $line
     }
@@ -326,18 +360,32 @@ proc dolay::sweep::within {folder body} {
 # Run one deck in a fresh folder under parent and return its output. ngspice
 # runs inside the folder because it writes bsim4v5.out there, and -n keeps a
 # user's .spiceinit out. A failure message quotes the last output line that
-# matches marker, so a caller can tell where the run stopped.
-proc dolay::sweep::run {text parent {marker ""}} {
+# matches marker, so a caller can tell where the run stopped. Each line of
+# output is passed to the command prefix report as it arrives, and stdbuf
+# keeps ngspice from holding its lines back in a pipe.
+proc dolay::sweep::run {text parent {marker ""} {report ""}} {
     set program [program]
     set deck [stage $text $parent run deck.spice]
     set folder [file dirname $deck]
-    within $folder {
-        set status [catch {exec $program -n -b -D num_threads=1 $deck 2>@1} output options]
-    }
-    regsub {\nchild process exited abnormally$} $output {} output
     set log [file join $folder ngspice.log]
+    set command [list $program -n -b -D num_threads=1 $deck]
+    if {[auto_execok stdbuf] ne ""} {
+        set command [list stdbuf -oL {*}$command]
+    }
+
+    set output ""
     set handle [open $log w]
-    puts $handle $output
+    within $folder {
+        set channel [open |[concat $command [list 2>@1]] r]
+    }
+    while {[gets $channel line] >= 0} {
+        append output $line\n
+        puts $handle $line
+        if {$report ne ""} {
+            {*}$report $line
+        }
+    }
+    set status [catch {close $channel} message options]
     close $handle
 
     set problem ""
@@ -356,7 +404,7 @@ proc dolay::sweep::run {text parent {marker ""}} {
         if {[lindex $code 0] eq "CHILDSTATUS"} {
             set problem "exit status [lindex $code 2]"
         } else {
-            set problem $output
+            set problem $message
         }
     }
     if {$problem ne ""} {
@@ -724,8 +772,10 @@ proc dolay::sweep::mismatch {values} {
 
 # Figures of a delay table. The order holds when each single-bit code is
 # slower than the next lower one and the lowest bit is slower than code 0.
-# A falling step is one between neighbouring codes of the table.
-proc dolay::sweep::delay_figures {table bits} {
+# A falling step is one between neighbouring codes of the table. A table
+# that lacks a single-bit code fails, unless partial is set, which leaves
+# the order and the code 0 mismatch empty.
+proc dolay::sweep::delay_figures {table bits {partial 0}} {
     if {[dict size $table] == 0} {
         error "dolay: no code to judge"
     }
@@ -734,9 +784,13 @@ proc dolay::sweep::delay_figures {table bits} {
     for {set index [expr {[llength $bits] - 1}]} {$index >= 0} {incr index -1} {
         lappend singles [expr {1 << $index}]
     }
+    set order [expr {[llength $singles] ? 1 : ""}]
     foreach code [list {*}$singles 0] {
         if {$code ni $codes} {
-            error "dolay: code $code was not run, so the single-bit order is unknown"
+            if {!$partial} {
+                error "dolay: code $code was not run, so the single-bit order is unknown"
+            }
+            set order ""
         }
     }
 
@@ -752,10 +806,11 @@ proc dolay::sweep::delay_figures {table bits} {
         }
     }
 
-    set order 1
-    foreach higher $singles lower [list {*}[lrange $singles 1 end] 0] {
-        if {[mean [dict get $table $higher]] <= [mean [dict get $table $lower]]} {
-            set order 0
+    if {$order ne ""} {
+        foreach higher $singles lower [list {*}[lrange $singles 1 end] 0] {
+            if {[mean [dict get $table $higher]] <= [mean [dict get $table $lower]]} {
+                set order 0
+            }
         }
     }
 
@@ -772,7 +827,7 @@ proc dolay::sweep::delay_figures {table bits} {
         tpd_max_ns    [lindex $most 0] \
         tpd_max_code  [lindex $most 1] \
         range_ratio   [expr {[lindex $most 0] / [lindex $least 0]}] \
-        rf_code0_pct  [mismatch [dict get $table 0]] \
+        rf_code0_pct  [expr {[dict exists $table 0] ? [mismatch [dict get $table 0]] : ""}] \
         weight_order  $order \
         nonmono_steps [llength $falling] \
         falling_steps $falling]
@@ -835,4 +890,602 @@ proc dolay::sweep::verdicts {figures} {
         }
     }
     return $lines
+}
+
+#-----------------------------------------------------------------------------
+# Code sweep
+#-----------------------------------------------------------------------------
+
+# A window longer than this is the last extension from the first window.
+# It lies between the last two windows, clear of the rounding of either.
+proc dolay::sweep::last_window {} {
+    variable window
+    variable extensions
+    variable growth
+    return [expr {1.5 * $window * $growth ** ($extensions - 1)}]
+}
+
+# Transient lines that extend the window until both edges of X have passed
+# the swing share, or the window has reached its last extension from the
+# first one. Unlike the settle window the code goes on, because a late edge
+# at vnear is a result.
+proc dolay::sweep::ladder {level} {
+    variable extensions
+    variable growth
+    variable points
+    variable swing
+    set high [expr {$swing * $level}]
+    set low  [expr {(1.0 - $swing) * $level}]
+    set last "\[length(v(%s)) - 1\]"
+    return [join [list \
+        "  repeat [expr {$extensions + 1}]" \
+        "    let step = \$stop / $points" \
+        "    tran \$&step \$stop" \
+        "    let rise_ok = v(xr)[format $last xr] gt $high" \
+        "    let fall_ok = v(xf)[format $last xf] lt $low" \
+        "    let window = \$stop * 1e9" \
+        "    if rise_ok and fall_ok" \
+        "      break" \
+        "    end" \
+        "    if \$stop gt [last_window]" \
+        "      break" \
+        "    end" \
+        "    let stop = \$stop * $growth" \
+        "    set stop = \"\$&stop\"" \
+        "  end"] \n]
+}
+
+# Lines that set the shell variable first to the window from which a later
+# supply starts: the first one that holds reach times the slower edge of
+# the supply just run, so that a slow supply rarely needs an extension
+proc dolay::sweep::reach_lines {} {
+    variable window
+    variable growth
+    variable reach
+    return [join [list \
+        "  let span = 0" \
+        "  if rise_ok" \
+        "    let span = txr - tar" \
+        "  end" \
+        "  if fall_ok" \
+        "    if txf - taf gt span" \
+        "      let span = txf - taf" \
+        "    end" \
+        "  end" \
+        "  let first = $window" \
+        "  while (first lt span * $reach * 1e-9) and (first lt [last_window])" \
+        "    let first = first * $growth" \
+        "  end" \
+        "  set first = \"\$&first\""] \n]
+}
+
+# Deck lines of one edge: the A and X crossings (ns), the DUT's supply
+# charge and, on the rising edge, the charge into the fan-out (fC)
+proc dolay::sweep::edge_lines {name edge half} {
+    set suffix [string index $edge 0]
+    return [string map [list @S@ $suffix @E@ $edge @N@ $name @H@ $half] {
+  if @E@_ok
+    meas tran ta@S@ when v(a@S@)=@H@ @E@=1
+    meas tran tx@S@ when v(x@S@)=@H@ @E@=1
+    meas tran q@S@ integ i(vsup@S@) from=0 to=$stop
+    meas tran l@S@ integ i(vload@S@) from=0 to=$stop
+    let ta@S@ = ta@S@ * 1e9
+    let tx@S@ = tx@S@ * 1e9
+    let q@S@ = q@S@ * 1e15
+    let l@S@ = l@S@ * 1e15
+    echo sweep code $code @N@ @E@ a $&ta@S@ x $&tx@S@ charge $&q@S@ load $&l@S@ within $&window
+  else
+    echo sweep code $code @N@ @E@ missing within $&window
+  end}]
+}
+
+# Control body of the sweep deck. At each supply in turn the code and input
+# sources are set to its level, an operating point gives the idle power at
+# A = 0 (copy r) and A = 1 (copy f), and one transient carries the rising
+# edge in copy r and the falling edge in copy f.
+proc dolay::sweep::sweep_body {bits supplies} {
+    variable start
+    variable ramp
+    variable window
+    set lines [list "  echo sweep code \$code start" "  set first = $window"]
+    foreach {name level} $supplies {
+        set half [expr {$level / 2.0}]
+        lappend lines "" "  * Supply $name" "  alter vdd dc = $level"
+        lappend lines {*}[code_levels $bits $level]
+        lappend lines \
+            "  alter @vinr\[pulse\] = \[ 0 $level $start $ramp $ramp 1 2 \]" \
+            "  alter @vinf\[pulse\] = \[ $level 0 $start $ramp $ramp 1 2 \]" \
+            "  op" \
+            "  let idle_low = $level * i(vsupr) * 1e9" \
+            "  let idle_high = $level * i(vsupf) * 1e9" \
+            "  echo sweep code \$code $name idle low \$&idle_low high \$&idle_high" \
+            "  destroy all" \
+            "  set stop = \$first" \
+            [ladder $level] \
+            [edge_lines $name rise $half] \
+            [edge_lines $name fall $half] \
+            [reach_lines] \
+            "  destroy all"
+    }
+    return [join $lines \n]
+}
+
+# Rows of a sweep run, one dict per code and supply with the keys of the CSV
+# columns. levels is a dict of supply name and level. A line that does not
+# parse, a value given twice and a code or supply without its lines fail; an
+# edge that did not arrive is kept as such.
+proc dolay::sweep::sweep_read {output codes levels} {
+    variable number
+    set table [dict create]
+    foreach line [bench_lines $output sweep] {
+        if {[regexp "^sweep code (\\d+) (\\w+) idle low $number high $number\$" $line \
+                 -> code name low high]} {
+            set values [list idle_low_nw $low idle_high_nw $high]
+        } elseif {[regexp "^sweep code (\\d+) (\\w+) (rise|fall) a $number x $number charge $number load $number within $number\$" \
+                       $line -> code name edge at cross charge load window]} {
+            set values [list ${edge}_arrived 1 ${edge}_ns [format %.6f [expr {$cross - $at}]] \
+                            a_${edge}_ns $at charge_${edge}_fc $charge window_ns $window]
+            if {$edge eq "rise"} {
+                lappend values load_charge_fc $load
+            }
+        } elseif {[regexp "^sweep code (\\d+) (\\w+) (rise|fall) missing within $number\$" \
+                       $line -> code name edge window]} {
+            set values [list ${edge}_arrived 0 window_ns $window]
+        } else {
+            error "dolay: cannot parse sweep line '$line'"
+        }
+        set code [scan $code %d]
+        if {$code ni $codes} {
+            error "dolay: the run gives code $code, which was not asked for"
+        }
+        if {![dict exists $levels $name]} {
+            error "dolay: the run gives supply $name, which was not asked for"
+        }
+        foreach {key value} $values {
+            if {[dict exists $table $code $name $key]} {
+                set known [dict get $table $code $name $key]
+                if {$key ne "window_ns" || $known != $value} {
+                    error "dolay: code $code at the $name supply gives $key twice"
+                }
+            }
+            dict set table $code $name $key $value
+        }
+    }
+
+    set rows {}
+    foreach code $codes {
+        dict for {name level} $levels {
+            if {![dict exists $table $code $name]} {
+                error "dolay: the run gives no $name supply figures for code $code"
+            }
+            set row [dict create code $code supply $name vdd_v $level]
+            set values [dict get $table $code $name]
+            foreach key {idle_low_nw rise_arrived fall_arrived} {
+                if {![dict exists $values $key]} {
+                    error "dolay: code $code at the $name supply has no $key in the run"
+                }
+            }
+            lappend rows [dict merge $row $values]
+        }
+    }
+    return [lmap row $rows {row_complete $row}]
+}
+
+# Row with every CSV column, empty where an edge did not arrive
+proc dolay::sweep::row_complete {row} {
+    variable columns
+    set result [dict create]
+    foreach column $columns {
+        dict set result $column [expr {[dict exists $row $column] ? [dict get $row $column] : ""}]
+    }
+    return $result
+}
+
+#-----------------------------------------------------------------------------
+# Sweep CSV
+#-----------------------------------------------------------------------------
+
+proc dolay::sweep::csv_write {path rows} {
+    variable columns
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $columns ,]
+    foreach row $rows {
+        puts $handle [join [lmap column $columns {dict get $row $column}] ,]
+    }
+    close $handle
+    return $path
+}
+
+# Rows of a sweep CSV. The header must give the columns in order, every
+# number must read as one, and an edge that arrived must have its figures.
+proc dolay::sweep::csv_read {path} {
+    variable columns
+    set lines [split [string trim [contents $path "sweep CSV"]] \n]
+    if {[lindex $lines 0] ne [join $columns ,]} {
+        error "dolay: $path does not start with the sweep columns"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split [string trim $line] ,]
+        if {[llength $fields] != [llength $columns]} {
+            error "dolay: $path line $number has [llength $fields] fields, not [llength $columns]"
+        }
+        set row [dict create]
+        foreach column $columns field $fields {
+            dict set row $column $field
+        }
+        set needed {code vdd_v window_ns rise_arrived fall_arrived idle_low_nw idle_high_nw}
+        foreach edge {rise fall} {
+            if {[dict get $row ${edge}_arrived] eq "1"} {
+                lappend needed ${edge}_ns a_${edge}_ns charge_${edge}_fc
+                if {$edge eq "rise"} {
+                    lappend needed load_charge_fc
+                }
+            } elseif {[dict get $row ${edge}_arrived] ne "0"} {
+                error "dolay: $path line $number: ${edge}_arrived is '[dict get $row ${edge}_arrived]', not 0 or 1"
+            }
+        }
+        foreach column $needed {
+            if {![string is double -strict [dict get $row $column]]} {
+                error "dolay: $path line $number: $column is '[dict get $row $column]', not a number"
+            }
+        }
+        if {[dict get $row supply] ni {nom near}} {
+            error "dolay: $path line $number: supply is '[dict get $row supply]', not nom or near"
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+#-----------------------------------------------------------------------------
+# Sweep figures
+#-----------------------------------------------------------------------------
+
+# Supply energy of one edge less the idle power over the window and, on the
+# rising edge, the charge into the fan-out (fJ). The idle power of the input
+# level before the A crossing counts up to it, that of the new level after.
+proc dolay::sweep::edge_energy {row edge} {
+    set vdd    [dict get $row vdd_v]
+    set window [dict get $row window_ns]
+    set at     [dict get $row a_${edge}_ns]
+    set before [dict get $row [expr {$edge eq "rise" ? "idle_low_nw" : "idle_high_nw"}]]
+    set after  [dict get $row [expr {$edge eq "rise" ? "idle_high_nw" : "idle_low_nw"}]]
+    set energy [expr {$vdd * [dict get $row charge_${edge}_fc] -
+                      1e-3 * ($before * $at + $after * ($window - $at))}]
+    if {$edge eq "rise"} {
+        set energy [expr {$energy - $vdd * [dict get $row load_charge_fc]}]
+    }
+    return $energy
+}
+
+# Figures of a sweep from its CSV rows. Every code must have both edges at
+# the nominal supply. The VSDR figures need every code at vnear too, and
+# are left out, with near_ok 0, when an edge there did not arrive.
+proc dolay::sweep::sweep_figures {rows bits} {
+    set nominal [dict create]
+    set near [dict create]
+    foreach row $rows {
+        set code [dict get $row code]
+        set which [expr {[dict get $row supply] eq "nom" ? "nominal" : "near"}]
+        if {[dict exists [set $which] $code]} {
+            error "dolay: code $code appears twice at the [dict get $row supply] supply"
+        }
+        dict set $which $code $row
+    }
+    if {[dict size $nominal] == 0} {
+        error "dolay: the sweep has no code at the nominal supply"
+    }
+    set table [dict create]
+    dict for {code row} $nominal {
+        foreach edge {rise fall} {
+            if {![dict get $row ${edge}_arrived]} {
+                error "dolay: code $code: the $edge of X did not arrive within [dict get $row window_ns] ns at the nominal supply"
+            }
+        }
+        dict set table $code [dict create rise [dict get $row rise_ns] fall [dict get $row fall_ns]]
+    }
+    set table [complete $table [lsort -integer [dict keys $nominal]] {rise fall} \
+                   delays "a %s delay of %s ns"]
+
+    set delays [delay_figures $table $bits 1]
+    set figures [dict create]
+    foreach name {tpd_min_ns tpd_max_ns range_ratio} {
+        dict set figures $name [dict get $delays $name]
+    }
+    if {[dict get $delays weight_order] ne ""} {
+        dict set figures weight_order [dict get $delays weight_order]
+    }
+
+    # Steps to the next legal code whose rise or fall falls
+    set codes [lsort -integer [dict keys $table]]
+    set falling {}
+    foreach from [lrange $codes 0 end-1] to [lrange $codes 1 end] {
+        foreach edge {rise fall} {
+            if {[dict get $table $to $edge] < [dict get $table $from $edge]} {
+                lappend falling $from-$to
+                break
+            }
+        }
+    }
+    dict set figures nonmono_steps [llength $falling]
+    dict set figures falling_steps $falling
+
+    set worst 0.0
+    dict for {code values} $table {
+        set worst [expr {max($worst, [mismatch $values])}]
+    }
+    dict set figures rf_mismatch_pct $worst
+
+    # Idle power and energy at the nominal supply
+    set idle 0.0
+    set energy 0.0
+    dict for {code row} $nominal {
+        set idle [expr {$idle + ([dict get $row idle_low_nw] + [dict get $row idle_high_nw]) / 2.0}]
+        set energy [expr {$energy + ([edge_energy $row rise] + [edge_energy $row fall]) / 2.0}]
+    }
+    dict set figures idle_nw [expr {$idle / [dict size $nominal]}]
+    dict set figures ept_fj [expr {$energy / [dict size $nominal]}]
+
+    # Every code at vnear
+    if {[dict size $near] == 0} {
+        return $figures
+    }
+    set late {}
+    foreach code $codes {
+        if {![dict exists $near $code]} {
+            error "dolay: code $code has no row at vnear"
+        }
+        set row [dict get $near $code]
+        foreach edge {rise fall} {
+            if {![dict get $row ${edge}_arrived]} {
+                lappend late "$code $edge"
+            }
+        }
+    }
+    dict set figures near_ok [expr {[llength $late] == 0}]
+    dict set figures late_edges $late
+    if {[llength $late]} {
+        return $figures
+    }
+
+    set ratios [dict create]
+    dict for {code values} $table {
+        set row [dict get $near $code]
+        dict set ratios $code [dict create \
+            rise [expr {[dict get $row rise_ns] / [dict get $values rise]}] \
+            fall [expr {[dict get $row fall_ns] / [dict get $values fall]}]]
+    }
+    dict set figures vsdr $ratios
+    foreach {name value} [vsdr_figures $ratios] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# VSDR mismatch and margins of a dict by code of rise and fall VSDR. The
+# margin of a code is the largest VSDR of any code and edge over the smaller
+# VSDR of that code, less one.
+proc dolay::sweep::vsdr_figures {ratios} {
+    if {[dict size $ratios] == 0} {
+        error "dolay: no code to judge"
+    }
+    set top 0.0
+    set worst 0.0
+    dict for {code values} $ratios {
+        set top [expr {max($top, [dict get $values rise], [dict get $values fall])}]
+        set worst [expr {max($worst, [mismatch $values])}]
+    }
+    set margins {}
+    dict for {code values} $ratios {
+        lappend margins [expr {100.0 * ($top / min([dict get $values rise], [dict get $values fall]) - 1.0)}]
+    }
+    return [dict create \
+        vsdr_rf_mismatch_pct $worst \
+        margin_worst_pct     [tcl::mathfunc::max {*}$margins] \
+        margin_avg_pct       [expr {[tcl::mathop::+ {*}$margins] / [llength $margins]}]]
+}
+
+# Table of a sweep, one line per code and supply
+proc dolay::sweep::sweep_format {rows} {
+    set format "%-5s %-6s %6s %10s %10s %10s %10s %10s"
+    set lines [list \
+        [format $format code supply vdd rise fall energy energy idle] \
+        [format $format "" "" V ns ns "rise fJ" "fall fJ" nW]]
+    foreach row $rows {
+        set values [list [dict get $row code] [dict get $row supply] [dict get $row vdd_v]]
+        foreach edge {rise fall} {
+            lappend values [expr {[dict get $row ${edge}_arrived] ?
+                                  [format %.4f [dict get $row ${edge}_ns]] : "late"}]
+        }
+        foreach edge {rise fall} {
+            lappend values [expr {[dict get $row ${edge}_arrived] ?
+                                  [format %.2f [edge_energy $row $edge]] : "-"}]
+        }
+        lappend values [format %.3f [expr {([dict get $row idle_low_nw] + [dict get $row idle_high_nw]) / 2.0}]]
+        lappend lines [format $format {*}$values]
+    }
+    return [join $lines \n]
+}
+
+# Figure lines as name = value, with a plain line for what is left out
+proc dolay::sweep::sweep_lines {figures} {
+    set lines {}
+    foreach name {tpd_min_ns tpd_max_ns range_ratio rf_mismatch_pct
+                  vsdr_rf_mismatch_pct margin_avg_pct margin_worst_pct
+                  nonmono_steps weight_order near_ok idle_nw ept_fj} {
+        if {![dict exists $figures $name]} {
+            continue
+        }
+        set value [dict get $figures $name]
+        if {$name ni {nonmono_steps weight_order near_ok}} {
+            set value [format %.4f $value]
+        }
+        lappend lines "$name = $value"
+    }
+    if {[dict exists $figures falling_steps] && [llength [dict get $figures falling_steps]]} {
+        lappend lines "falling steps: [join [dict get $figures falling_steps] {, }]"
+    }
+    if {[dict exists $figures late_edges] && [llength [dict get $figures late_edges]]} {
+        lappend lines "late at vnear, so no VSDR figure: [join [dict get $figures late_edges] {, }]"
+    }
+    return [join $lines \n]
+}
+
+# Progress line of each code and supply, printed once its fall line arrives
+proc dolay::sweep::progress {label line} {
+    variable number
+    variable pending
+    if {[regexp "^sweep code (\\d+) (\\w+) rise (?:a $number x $number|missing)" \
+             [string trim $line] -> code name at cross]} {
+        set pending [expr {$at eq "" ? "late" : [format "%.4f ns" [expr {$cross - $at}]]}]
+    } elseif {[regexp "^sweep code (\\d+) (\\w+) fall (?:a $number x $number .* within|missing within) $number" \
+                   [string trim $line] -> code name at cross window]} {
+        set fall [expr {$at eq "" ? "late" : [format "%.4f ns" [expr {$cross - $at}]]}]
+        set rise [expr {[info exists pending] ? $pending : "?"}]
+        puts "$label code $code $name: rise $rise, fall $fall, window [format %g $window] ns"
+        flush stdout
+        unset -nocomplain pending
+    }
+}
+
+# Rows of one corner: one deck and one ngspice run over every code, at each
+# supply of levels in turn
+proc dolay::sweep::measure {cell corner header netlist codes levels folder} {
+    set header  [file normalize $header]
+    set netlist [file normalize $netlist]
+    set bits [bits [ports $netlist $cell]]
+    set nominal [lindex [dict values $levels] 0]
+    set deck [deck "$cell code sweep at $corner" $header $netlist $cell $nominal $codes \
+                  [edges $nominal] [sweep_body $bits $levels] 1]
+    set output [run $deck $folder {^sweep code \d+ start$} \
+                    [list [namespace current]::progress "$cell $corner"]]
+    return [sweep_read $output $codes $levels]
+}
+
+#-----------------------------------------------------------------------------
+# Benches under signoff
+#-----------------------------------------------------------------------------
+
+# Setting that signoff gives a command bench
+proc dolay::sweep::setting {bench name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$bench: $name is not set; the bench runs under signoff"
+    }
+    return $::env($name)
+}
+
+# Header, netlist, folder, corner and supply of a bench run, checked
+proc dolay::sweep::bench_setup {bench} {
+    set run [dict create]
+    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST folder SIGNOFF_DIR
+                        vdd SIGNOFF_VDD corner SIGNOFF_CORNER} {
+        dict set run $key [setting $bench $name]
+    }
+    foreach key {header netlist} {
+        if {![file readable [dict get $run $key]]} {
+            error "$bench: [dict get $run $key] not found"
+        }
+    }
+    if {![string is double -strict [dict get $run vdd]] || [dict get $run vdd] <= 0} {
+        error "$bench: SIGNOFF_VDD '[dict get $run vdd]' is not a supply"
+    }
+    file mkdir [dict get $run folder]
+    return $run
+}
+
+# Legal codes of a cell, or the given ones where each is legal
+proc dolay::sweep::bench_codes {bench cell netlist config codes} {
+    set legal [legal [legal_expression $config $cell] [bits [ports $netlist $cell]]]
+    if {$codes eq ""} {
+        return $legal
+    }
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code ni $legal} {
+            error "$bench: code $code is not a legal code of $cell"
+        }
+    }
+    return $codes
+}
+
+# Arguments CELL ?-codes {CODE ...}? of a bench as {cell codes}, "" when
+# they do not read
+proc dolay::sweep::bench_arguments {arguments} {
+    if {[llength $arguments] ni {1 3}} {
+        return ""
+    }
+    set codes ""
+    if {[llength $arguments] == 3} {
+        set codes [lindex $arguments 2]
+        if {[lindex $arguments 1] ne "-codes" || [catch {llength $codes}]} {
+            return ""
+        }
+    }
+    return [list [lindex $arguments 0] $codes]
+}
+
+#-----------------------------------------------------------------------------
+# Sweep command
+#-----------------------------------------------------------------------------
+
+# Every code of a cell at each corner and supply, on the netlist that
+# signoff extract wrote. Writes build/sweep/CELL/CORNER.csv and returns the
+# figures by corner.
+proc dolay::sweep {cell args} {
+    variable sweep::root
+    variable sweep::corners
+    set opts [options $args [list -corners {tt ss} -vdd {nom near} -codes all \
+        -netlist [file join $root build extracted $cell.spice] \
+        -out [file join $root build sweep]]]
+
+    set netlist [dict get $opts -netlist]
+    if {![file readable $netlist]} {
+        error "dolay: no netlist $netlist; run 'signoff extract signoff/dolay.toml $cell' first"
+    }
+    set supplies [dict get $opts -vdd]
+    foreach supply $supplies {
+        if {$supply ni {nom near}} {
+            error "dolay: unknown supply '$supply' (known: nom near)"
+        }
+    }
+    if {"nom" ni $supplies} {
+        error "dolay: -vdd must hold nom, because every figure rests on the nominal supply"
+    }
+    foreach corner [dict get $opts -corners] {
+        if {![dict exists $corners $corner]} {
+            error "dolay: unknown corner '$corner' (known: [dict keys $corners])"
+        }
+    }
+    set codes [dict get $opts -codes]
+    if {$codes eq "all"} {
+        set codes ""
+    }
+    set codes [sweep::bench_codes dolay::sweep $cell $netlist \
+                   [file join $root signoff dolay.toml] $codes]
+
+    set folder [file join [dict get $opts -out] $cell]
+    file mkdir $folder
+    set result [dict create]
+    foreach corner [dict get $opts -corners] {
+        set vdd [dict get $corners $corner vdd]
+        set levels [dict create nom $vdd]
+        if {"near" in $supplies} {
+            dict set levels near $sweep::near
+        }
+        set header [file join $folder $corner.spice]
+        set handle [open $header w]
+        puts -nonewline $handle [sweep::header $corner [dict get $corners $corner temp]]
+        close $handle
+
+        set rows [sweep::measure $cell $corner $header $netlist $codes $levels $folder]
+        set rows [sweep::csv_read [sweep::csv_write [file join $folder $corner.csv] $rows]]
+        set figures [sweep::sweep_figures $rows [sweep::bits [sweep::ports $netlist $cell]]]
+        puts "\n[sweep::sweep_format $rows]\n"
+        puts [sweep::sweep_lines $figures]
+        dict set result $corner $figures
+    }
+    return $result
 }
