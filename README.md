@@ -17,7 +17,8 @@ sign-off and print the open items:
     make test
 
 `.ci/run` installs what it uses and calls `make test`. `make views` copies the freshly
-built LEF files into the committed `lef/`.
+built LEF files into the committed `lef/`. `make sweep` extracts every drawn cell with
+`signoff extract` and runs the code sweep of section 12 on it at tt and ss.
 
 ## 2. Tools
 
@@ -41,8 +42,19 @@ from `make cells` and `signoff run signoff/dolay.toml` at commit f4c71da.
 
 | Cell | Function | Width (um) | Area (um2) | Sign-off |
 |---|---|---|---|---|
-| dlcs1_1 | one current-starved inverter (CSI) on N1, shunt capacitors, completion path and a restoring inverter | 27.14 | 73.82 | drc, abutment, lvs, pex, lef, original, logic, dlcs1_1_settle |
-| dldc4_1 | two CSIs in series (N1 and N2), each with shunt capacitors, completion path and virtual rail clamps, own well ties | 56.58 | 153.90 | drc, abutment, lvs, pex, lef, original, logic, dldc4_1_settle |
+| dlcs1_1 | one current-starved inverter (CSI) on N1, shunt capacitors, completion path and a restoring inverter | 27.14 | 73.82 | drc, abutment, lvs, pex, lef, original, logic, dlcs1_1_settle, dlcs1_1_near, dlcs1_1_order |
+| dldc4_1 | two CSIs in series (N1 and N2), each with shunt capacitors, completion path and virtual rail clamps, own well ties | 56.58 | 153.90 | drc, abutment, lvs, pex, lef, original, logic, dldc4_1_settle, dldc4_1_slow, dldc4_1_range, dldc4_1_near, dldc4_1_order |
+
+The measured delay range of each drawn cell is listed in the following table, as the
+mean of rise and fall on the extracted cell with the study's driver and load (sweep
+benches of `signoff run signoff/dolay.toml` at commit a59e8df, section 12).
+
+| Cell | Corner | Fastest code (ns) | Slowest code (ns) | Slowest over fastest |
+|---|---|---|---|---|
+| dlcs1_1 | tt | 1.317 | 9.644 | 7.32 |
+| dlcs1_1 | ss | 2.279 | 16.191 | 7.11 |
+| dldc4_1 | tt | 1.552 | 7.643 | 4.93 |
+| dldc4_1 | ss | 2.716 | 13.778 | 5.07 |
 
 The pins of the programmable cells are listed in the following table.
 
@@ -117,14 +129,15 @@ f4c71da).
 | extracted | ss | 2.737/2.696 | 3.872/3.859 | 13.521/14.035 | 5.07 |
 
 The extracted code 0 is 1.55 ns at tt, over the 1.0 ns of the specification's
-dldc4_1_fast row, which the sweep of a later issue will measure. The PMOS sources at
+dldc4_1_fast row, and the sweep bench measures it so (section 12). The PMOS sources at
 0.45 um, the minimum switches and the junction and wiring capacitance of N1, N2 and the
 virtual rails set that delay. On the extracted cell the single-bit steps are ordered
 S3 > S2 > S1 > S0 > 0 at tt and ss, and the steps from code 3 to 4 and from 7 to 8
 lower the delay. Rise and fall lie within 2.05% of each other at every code at tt,
 and 3.73% apart at code 14 at ss.
 
-Two planted faults change the layout recipe alone, and `lvs` catches both.
+Two planted faults change the layout recipe alone, and `lvs` catches both. Two more
+change layout and schematic alike and are caught by the sweep (section 12).
 
 | Fault | Patch | Change |
 |---|---|---|
@@ -327,7 +340,142 @@ VGND. A cell with ties therefore has the rails alone as supply pins, like the ki
 `tapvpwrvgnd_1`, and its schematic puts the device bodies on VPWR and VGND. signoff's
 LVS refuses two ports on one net, and Magic's LEF writer would give them a single PIN.
 
-## 11. Open items
+## 11. Threshold extraction
+
+vnear is fixed by the specification from the thresholds of the minimum devices.
+`benches/vt.sp` sweeps the gate of a `sky130_fd_pr__nfet_01v8` and a
+`sky130_fd_pr__pfet_01v8_hvt`, each W 0.42 um and L 0.15 um, in 1 mV steps at
+|Vds| = 50 mV, extrapolates the tangent at the maximum of gm to zero current and
+subtracts Vds/2. vnear is the larger magnitude plus 150 mV, rounded up to 50 mV. The
+deck gave the figures in the following table with the tt models at 25 C
+(`tclsh tests/vt.test`, commit a59e8df).
+
+| Figure | Value | Specification |
+|---|---|---|
+| vtn_v | 0.7436 V | 0.70 to 0.78 V |
+| vtp_v | 0.8304 V | 0.79 to 0.86 V |
+| vnear_v | 1.00 V | 1.00 V |
+
+signoff refuses to run a deck that instantiates none of the library's cells, and the
+deck measures kit devices alone, so the rows vtn, vtp and vnear stand in
+`signoff/pending` with a 'tool:' reason. `tests/vt.test` holds the printed figures to
+the rows in their place, repeats the extraction in Tcl from the same sweep and runs the
+deck's own rounding on values on, just past and below a step.
+
+## 12. Code sweep
+
+`dolay::sweep` measures every legal code of a cell at the corner's supply and at vnear
+on the netlist that `signoff extract` writes, in one ngspice session per cell and
+corner:
+
+    dolay::sweep dldc4_1 -corners {tt ss} -vdd {nom near} -codes all
+
+It runs in Magic and in `tclsh` after `package require dolay`, reads
+`build/extracted/CELL.spice` unless `-netlist` names another file, prints one progress
+line per code and supply and writes `build/sweep/CELL/CORNER.csv`. Under signoff the
+same procedure is the bench named after the cell (`tclsh benches/sweep.tcl CELL`), which
+takes the netlist and models that signoff gives it and writes its CSV in its run folder.
+
+The deck has the testbench of the settle bench: A is driven through
+`sky130_fd_sc_hd__buf_1` and X drives four `sky130_fd_sc_hd__inv_1`. One copy carries a
+rising edge and the other a falling edge. Each DUT is fed through a 0 V source of its
+own, and a second 0 V source carries the current of X into its fan-out. The code pins
+are DC sources set with `alter`. At each code and supply the deck sets the supply, the
+code and the input levels, runs an operating point and then one transient. The
+operating point gives the idle power at A = 0 from the rising copy and at A = 1 from the
+falling copy.
+
+A transient starts with a 40 ns window at the nominal supply. At vnear it starts with
+the first window that holds 100 times the slower nominal edge. A window grows fourfold
+until both edges of X have passed 90% of their swing, and never beyond 2.56 us, three
+extensions from 40 ns. No maximum time step is set. An edge that has not arrived at
+2.56 us is a late edge. At vnear it is a result, and the cell's `near_ok` is 0. At the
+nominal supply it fails the bench. Any ngspice error, unparsed line or missing code
+also fails the bench, which then prints no figure.
+
+The energy of an edge is the DUT's supply charge times the supply, less the idle power
+of the old input level up to the A crossing and that of the new level after it, and, on
+the rising edge of X, less the supply times the charge into the fan-out. The CSV holds
+one row per code and supply, with the columns in the following table.
+
+| Column | Meaning |
+|---|---|
+| code, supply, vdd_v | code, nom or near, supply (V) |
+| window_ns | last transient window |
+| rise_arrived, fall_arrived | 1 when the edge of X arrived |
+| rise_ns, fall_ns | delay from A to X, 50% to 50% |
+| a_rise_ns, a_fall_ns | time of the A crossing |
+| charge_rise_fc, charge_fall_fc | DUT supply charge over the window |
+| load_charge_fc | charge into the fan-out on the rising edge |
+| idle_low_nw, idle_high_nw | idle power at A = 0 and A = 1 |
+
+The figures are computed from the CSV by one procedure, as in the following table. Delays
+are taken at the nominal supply, and VSDR is the delay at vnear over the delay at the
+nominal supply, for rise and fall apart.
+
+| Figure | Definition |
+|---|---|
+| tpd_min_ns, tpd_max_ns | fastest and slowest code, mean of rise and fall |
+| range_ratio | tpd_max_ns over tpd_min_ns |
+| rf_mismatch_pct | worst code of \|rise - fall\| over their mean |
+| vsdr_rf_mismatch_pct | worst code of \|VSDR rise - VSDR fall\| over their mean |
+| margin_worst_pct, margin_avg_pct | worst and mean over codes of the largest VSDR of any code and edge over the smaller VSDR of the code, less one |
+| nonmono_steps | steps to the next legal code whose rise or whose fall delay falls |
+| weight_order | 1 when codes 8, 4, 2, 1 and 0 are each slower than the next, else 0 |
+| near_ok | 1 when both edges of every code arrive at vnear, else 0 |
+| idle_nw | idle power, mean over codes and both input levels |
+| ept_fj | energy per edge, mean over codes and both edges |
+
+When an edge is late at vnear, the VSDR figures are left out and the bench names the
+late edges. A list of codes without every single-bit code gives no `weight_order`.
+
+signoff ran the sweep benches with the figures in the following table
+(`signoff run signoff/dolay.toml`, commit a59e8df).
+
+| Figure | dlcs1_1 tt | dlcs1_1 ss | dldc4_1 tt | dldc4_1 ss |
+|---|---|---|---|---|
+| tpd_min_ns | 1.3167 | 2.2785 | 1.5517 | 2.7164 |
+| tpd_max_ns | 9.6437 | 16.191 | 7.6429 | 13.778 |
+| range_ratio | 7.3241 | 7.1061 | 4.9255 | 5.0721 |
+| rf_mismatch_pct | 126.87 | 121.76 | 2.0513 | 3.7265 |
+| vsdr_rf_mismatch_pct | 169.45 | 115.72 | 7.3848 | 8.9887 |
+| margin_worst_pct | 1111.4 | 274.59 | 167.45 | 91.063 |
+| margin_avg_pct | 1053.9 | 246.84 | 103.83 | 62.667 |
+| nonmono_steps | 1 | 1 | 2 | 2 |
+| weight_order | 1 | 1 | 1 | 1 |
+| near_ok | 1 | 1 | 1 | 1 |
+| idle_nw | 0.0592 | 0.0616 | 0.1200 | 0.1139 |
+| ept_fj | 105.30 | 81.092 | 180.88 | 141.06 |
+
+dlcs1_1 rises through its NMOS sources and falls through its PMOS sources, so its VSDRs
+differ several times over (code 14 at tt: 5.7 on the rise, 69 on the fall). Its falling
+step is 7 to 8. dldc4_1 falls from 3 to 4 and from 7 to 8, and its VSDRs lie 6.0 to 9.0%
+apart at every code, over the 5% of the `dldc4_1_vsdr_rf` row. The fastest code, the
+rise and fall at ss and the VSDR mismatch of dldc4_1 stand in `signoff/pending`. The
+single-bit order holds by 17 ps between codes 1 and 2 at tt and 39 ps at ss. The four
+sweep benches took 6.0 core-minutes together in the CI run on two cores
+(`taskset -c 0,1 bash .ci/run`, commit a59e8df), against 20 in the budget.
+
+The sweep is held to decks of its own in `tests/sweep.test`, as listed in the following
+table.
+
+| Test | Comparison | Agreement |
+|---|---|---|
+| sweep-hand-1 | VSDR of dlcs1_1 code 1 (schematic, tt) against `tests/cases/sweep_hand.sp` at 1.8 V and 1.0 V | within 2% (0.03% seen) |
+| sweep-hand-2 | idle power at both input levels and supplies against the operating-point current times the supply | within 1% |
+| sweep-hand-3 | rising-edge energy of a two-inverter test buffer with 50 fF on X against C V^2 of the 50 fF and the fan-out measured by `tests/cases/sweep_fanout.sp` | within 20% (6% seen) |
+| sweep-margin-1, sweep-energy-1 | margins, VSDR mismatch and edge energy of hand-made CSV files, worked by hand | exact |
+
+Two planted faults exchange the pins S0 and S3, or shorten the S0 sources of CSI1 of
+dldc4_1 to 2.00 um, in both the layout recipe and the schematic. `lvs` passes both,
+and the `dldc4_1_order` row of the sweep fails.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| swap_code_both | `tests/faults/swap_code_both.patch` | spec:dldc4_1_order |
+| short_source_both | `tests/faults/short_source_both.patch` | spec:dldc4_1_order |
+
+## 13. Open items
 
 `signoff/pending` holds every open item, one row with its reason. It holds the cells,
 views, benches, faults and specification rows that are not built yet. No release is cut
