@@ -1166,16 +1166,17 @@ proc dolay::sweep::edge_energy {row edge} {
 # the nominal supply. The VSDR figures need every code at vnear too, and
 # are left out, with near_ok 0, when an edge there did not arrive.
 proc dolay::sweep::sweep_figures {rows bits} {
-    set nominal [dict create]
-    set near [dict create]
+    set supplies [dict create nom {} near {}]
     foreach row $rows {
         set code [dict get $row code]
-        set which [expr {[dict get $row supply] eq "nom" ? "nominal" : "near"}]
-        if {[dict exists [set $which] $code]} {
-            error "dolay: code $code appears twice at the [dict get $row supply] supply"
+        set supply [dict get $row supply]
+        if {[dict exists $supplies $supply $code]} {
+            error "dolay: code $code appears twice at the $supply supply"
         }
-        dict set $which $code $row
+        dict set supplies $supply $code $row
     }
+    set nominal [dict get $supplies nom]
+    set near [dict get $supplies near]
     if {[dict size $nominal] == 0} {
         error "dolay: the sweep has no code at the nominal supply"
     }

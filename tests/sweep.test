@@ -205,6 +205,11 @@ test sweep-nominal-1 {an edge missing at the nominal supply fails} -body {
 } -returnCodes error \
   -result {dolay: code 1: the rise of X did not arrive within 2560 ns at the nominal supply}
 
+test sweep-nominal-2 {a code given twice at one supply fails} -body {
+    set rows [dolay::sweep::csv_read [file join $cases sweep_first.csv]]
+    dolay::sweep::sweep_figures [list {*}$rows [lindex $rows 0]] S0
+} -returnCodes error -result {dolay: code 0 appears twice at the nom supply}
+
 #-----------------------------------------------------------------------------
 # CSV
 #-----------------------------------------------------------------------------
