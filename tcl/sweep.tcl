@@ -373,11 +373,11 @@ proc dolay::sweep::run {text parent {marker ""} {report ""}} {
         set command [list stdbuf -oL {*}$command]
     }
 
-    set output ""
-    set handle [open $log w]
     within $folder {
         set channel [open |[concat $command [list 2>@1]] r]
     }
+    set output ""
+    set handle [open $log w]
     while {[gets $channel line] >= 0} {
         append output $line\n
         puts $handle $line
@@ -988,6 +988,7 @@ proc dolay::sweep::sweep_body {bits supplies} {
     variable ramp
     variable window
     set lines [list "  echo sweep code \$code start" "  set first = $window"]
+    set last [lindex $supplies end-1]
     foreach {name level} $supplies {
         set half [expr {$level / 2.0}]
         lappend lines "" "  * Supply $name" "  alter vdd dc = $level"
@@ -1003,9 +1004,11 @@ proc dolay::sweep::sweep_body {bits supplies} {
             "  set stop = \$first" \
             [ladder $level] \
             [edge_lines $name rise $half] \
-            [edge_lines $name fall $half] \
-            [reach_lines] \
-            "  destroy all"
+            [edge_lines $name fall $half]
+        if {$name ne $last} {
+            lappend lines [reach_lines]
+        }
+        lappend lines "  destroy all"
     }
     return [join $lines \n]
 }
