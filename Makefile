@@ -8,7 +8,7 @@ export FLOW_HOME
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS     := $(basename $(notdir $(wildcard cells/*.tcl)))
 
-.PHONY: all cells views sweep test clean
+.PHONY: all cells views sweep block test clean
 
 all: cells
 
@@ -36,10 +36,32 @@ sweep: cells
 			tclsh || exit 1; \
 	done
 
+# Four-stage pipeline through ORFS on sky130hd: synthesis first, because the
+# core is sized from its area
+BLOCK_WORK    := $(CURDIR)/build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/pipeline/base
+ORFS          := $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+                 WORK_HOME=$(BLOCK_WORK)
+
+block: cells
+	rm -rf $(BLOCK_WORK)
+	mkdir -p $(BLOCK_WORK)
+	$(ORFS) synth
+	tclsh block/steps.tcl plan $(BLOCK_WORK)/reports/sky130hd/pipeline/base/synth_stat.txt \
+		$(BLOCK_WORK)/floorplan.mk
+	$(ORFS)
+	tclsh block/steps.tcl route $(BLOCK_WORK)/logs/sky130hd/pipeline/base/5_2_route.log
+	SIGNOFF_DIR=$(BLOCK_WORK)/pins openroad -exit -no_init -threads 1 benches/pins.tcl > $(BLOCK_WORK)/pins.out
+	BLOCK_ODB=$(BLOCK_RESULTS)/6_final.odb BLOCK_ACCESS=$(BLOCK_WORK)/access.txt \
+		openroad -exit -no_init -threads 1 block/access.tcl
+	tclsh block/steps.tcl access $(BLOCK_WORK)/pins/access.txt $(BLOCK_WORK)/access.txt
+	openroad -exit -no_init -threads 1 benches/block.tcl
+
 test:
-	tclsh tests/all.tcl
 	rm -rf build/lef build/gds build/mag
 	$(MAKE) cells
+	$(MAKE) block
+	tclsh tests/all.tcl
 	signoff run signoff/dolay.toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending

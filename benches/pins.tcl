@@ -5,6 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 namespace eval dolay {}
 source [file join $root tcl pins.tcl]
+source [file join $root tcl access.tcl]
 
 #-----------------------------------------------------------------------------
 # Inputs
@@ -117,107 +118,6 @@ proc place_cells {cells} {
 }
 
 #-----------------------------------------------------------------------------
-# Access points
-#-----------------------------------------------------------------------------
-
-proc access_ids {block} {
-    lmap point [$block getAccessPoints] { $point getId }
-}
-
-# Access points of each instance as inst -> {pin {{x y} ...}}.
-#
-# A pin keeps one list of points per pin access class, and the point is stored
-# relative to the location of the class's instance in its orientation. The Tcl
-# API returns those lists only as an opaque vector, so the classes of a master
-# are cleared one at a time and the points that disappear are taken as that
-# class's. The database is not used after this.
-proc read_points {block} {
-    set points {}
-    foreach point [$block getAccessPoints] {
-        dict set points [$point getId] [list [$point getMPin] {*}[$point getPoint]]
-    }
-
-    set classes {}
-    foreach inst [$block getInsts] {
-        set index [$inst getPinAccessIdx]
-        if {$index < 0} {
-            error "pins: pin_access left no access class on [$inst getName]"
-        }
-        set master [$inst getMaster]
-        if {[dict exists $classes $master $index]} {
-            error "pins: [$inst getName] shares its access class with\
-                   [[dict get $classes $master $index] getName]"
-        }
-        dict set classes $master $index $inst
-    }
-
-    set result {}
-    dict for {master byindex} $classes {
-        foreach index [lsort -integer [dict keys $byindex]] {
-            set inst [dict get $byindex $index]
-            set before [access_ids $block]
-            foreach mterm [$master getMTerms] {
-                foreach mpin [$mterm getMPins] {
-                    $mpin clearPinAccess $index
-                }
-            }
-            set after [access_ids $block]
-            set pins {}
-            foreach id $before {
-                if {$id in $after} continue
-                lassign [dict get $points $id] mpin x y
-                dict lappend pins [[$mpin getMTerm] getName] [list $x $y]
-            }
-            dict set result $inst $pins
-        }
-    }
-    return $result
-}
-
-proc write_report {file block} {
-    set db   [ord::get_db]
-    set tech [$db getTech]
-    set orients {R0 N MX FS}
-    set handle [open $file w]
-    puts $handle "# pin access of every drawn cell, benches/pins.tcl"
-    puts $handle "dbu [$block getDbUnitsPerMicron]"
-
-    foreach {axis layer} {x li1 y met1} {
-        set grid [$block findTrackGrid [$tech findLayer $layer]]
-        if {$grid eq "NULL" || $grid eq ""} {
-            error "pins: no $layer tracks"
-        }
-        set axis_name [string toupper $axis]
-        for {set i 0} {$i < [$grid getNumGridPatterns$axis_name]} {incr i} {
-            lassign [$grid getGridPattern$axis_name $i] origin count step
-            puts $handle "track $axis $layer $origin $step $count"
-        }
-    }
-
-    set points [read_points $block]
-    foreach inst [$block getInsts] {
-        set cell   [[$inst getMaster] getName]
-        set orient [dict get $orients [$inst getOrient]]
-        lassign [$inst getLocation] x y
-        set master [$inst getMaster]
-        puts $handle "inst $cell $orient $x $y [$master getWidth] [$master getHeight]"
-        set pins [dict get $points $inst]
-        foreach iterm [$inst getITerms] {
-            set mterm [$iterm getMTerm]
-            if {[$mterm getSigType] ne "SIGNAL"} continue
-            set pin [$mterm getName]
-            puts $handle "pin $cell $orient $pin"
-            if {[dict exists $pins $pin]} {
-                foreach point [dict get $pins $pin] {
-                    puts $handle "point $cell $orient $pin [join $point { }]"
-                }
-            }
-        }
-    }
-    close $handle
-}
-
-#-----------------------------------------------------------------------------
 # Run
 #-----------------------------------------------------------------------------
 
@@ -241,7 +141,9 @@ proc main {root} {
         if {[catch {pin_access}]} {
             error "pins: pin_access failed"
         }
-        write_report [file join $folder access.txt] $block
+        set insts [$block getInsts]
+        dolay::access::write_report [file join $folder access.txt] $block $insts \
+            [dolay::access::read_points $block $insts]
     } message]
     utl::redirectFileEnd
 
