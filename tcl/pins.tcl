@@ -439,3 +439,74 @@ proc dolay::pins::signal_pins {macros cell} {
     }
     return [lsort $result]
 }
+
+#-----------------------------------------------------------------------------
+# Pin columns
+#-----------------------------------------------------------------------------
+
+# x tracks of one pin that hold an access point candidate, in nm
+proc dolay::pins::columns {macro pin} {
+    variable x_origin
+    variable x_pitch
+    variable y_origin
+    variable y_pitch
+    variable li1_width
+    set result {}
+    if {![dict exists $macro pins $pin layers li1]} {
+        return $result
+    }
+    foreach strip [dict get $macro pins $pin layers li1] {
+        lassign $strip x1 y1 x2 y2
+        if {min($x2 - $x1, $y2 - $y1) < $li1_width} continue
+        if {![llength [tracks $y1 $y2 $y_origin $y_pitch]]} continue
+        foreach x [tracks $x1 $x2 $x_origin $x_pitch] {
+            if {$x ni $result} { lappend result $x }
+        }
+    }
+    return [lsort -integer $result]
+}
+
+# met1 of the cell, the supply pins excepted, whose x extent comes within
+# clear_x of the track of a signal pin. Each entry is {cell pin x rect} in um.
+# A router via on the pin then has no room to clear it at some y, which a
+# count of access points does not show.
+proc dolay::pins::column_clear {file {clear_x 285}} {
+    variable supplies
+    set macros [read_lef $file]
+    if {![dict size $macros]} {
+        error "pins: $file holds no macro"
+    }
+    set result {}
+    dict for {cell macro} $macros {
+        set pins [signal_pins $macros $cell]
+        if {![llength $pins]} {
+            error "pins: $cell in $file has no signal pin"
+        }
+        set met1 {}
+        dict for {name shapes} [dict get $macro pins] {
+            if {$name in $supplies || [dict get $shapes use] in {POWER GROUND}} continue
+            if {[dict exists $shapes layers met1]} {
+                lappend met1 {*}[dict get $shapes layers met1]
+            }
+        }
+        if {[dict exists $macro obs met1]} {
+            lappend met1 {*}[dict get $macro obs met1]
+        }
+        foreach pin $pins {
+            set columns [columns $macro $pin]
+            if {![llength $columns]} {
+                error "pins: $pin of $cell in $file has no strip on the grid"
+            }
+            foreach x $columns {
+                foreach rect $met1 {
+                    lassign $rect x1 y1 x2 y2
+                    if {$x1 < $x + $clear_x && $x2 > $x - $clear_x} {
+                        lappend result [list $cell $pin [expr {$x / 1000.0}] \
+                            [lmap value $rect {expr {$value / 1000.0}}]]
+                    }
+                }
+            }
+        }
+    }
+    return $result
+}
