@@ -19,6 +19,7 @@ namespace eval dolay::recipe {
     variable width ""
     variable pins {}
     variable ties {}
+    variable strips_alone 0
 }
 
 # The tap gap budget and the tie rules are checked once the recipe has run
@@ -44,6 +45,13 @@ proc dolay::recipe::pin {name x y1 y2 {width ""}} {
     set box [dolay::wire::strip $name $x $y1 $y2 $width]
     dolay::wire::rect locali {*}$box
     dict lappend pins $name [list locali {*}$box]
+}
+
+# LEF pins of the drawn strips alone. The rest of each signal net goes out
+# as obstruction, so that a router reaches a pin only on its strip.
+proc dolay::recipe::strips_alone {} {
+    variable strips_alone
+    set strips_alone 1
 }
 
 # met1 rail, narrowed beside the access points of the pins drawn so far
@@ -130,6 +138,7 @@ proc dolay::draw {cell recipe cdl out} {
     set recipe::width ""
     set recipe::pins {}
     set recipe::ties {}
+    set recipe::strips_alone 0
     wire::reset [dict keys $ports]
 
     catch {cellname delete $cell}
@@ -162,7 +171,7 @@ proc dolay::draw {cell recipe cdl out} {
     row::check_supplies [dict keys $ports] $recipe::ties
     row::draw $recipe::width $recipe::ties
     views::pins $ports $recipe::pins
-    views::write $cell $out
+    views::write $cell $out $recipe::strips_alone
     views::check_lef $cell [file join $out lef $cell.lef] $ports
 }
 

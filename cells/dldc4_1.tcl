@@ -6,31 +6,37 @@
 set yp 2.22
 set yn 0.485
 
-# Channel lanes of the code poly
-set lane_s  1.66
-set lane_sb 0.97
-
-# met1 levels of the virtual rails, B1, A1 and N1
-set y_vp1 2.225
-set y_vp2 1.82
-set y_vn1 0.50
-set y_vn2 0.87
-set y_b1  1.195
-set y_a1  0.51
+# met1 levels
+set y_vp1     2.225
+set y_vp2     1.82
+set y_vn1     0.50
+set y_vn2     0.87
+set y_b1      1.195
+set y_a1      0.51
 set y_a1_high 0.85
-set y_n1  1.53
+set y_n1      1.53
+set y_high    2.225
 
-# Pin strips cover the met1 tracks from 0.85 to 1.87
-set pin_low  0.765
+# li1 levels of the wires that pass under a pin strip
+set hop_high 2.21
+set hop_mid  0.84
+set hop_low  0.50
+
+# Pin strips cover the met1 tracks 1.19, 1.53 and 1.87
+set pin_low  1.105
 set pin_high 1.955
 
-# Contact column centre to gate edge, gap between strips and the clearances
-# of a pin: to the nearest column, and to a jumper stub beside it
-set reach   0.145
-set gap     0.56
-set to_pin  0.34
-set to_stub 0.44
-set stub_to_column 0.34
+# Contact column centre to gate edge, gap between strips, a met1 pad centre
+# to the track of a pin, and the pitch of pins in the code bank
+set reach    0.145
+set gap      0.56
+set pad_off  0.43
+set bank_pitch 0.92
+
+# met1 tracks of the code and inverted code across the inverters
+set track_low  0.84
+set track_mid  1.52
+set track_high 1.86
 
 # Devices           P width  N width  P fingers  gate length
 array set stage {
@@ -139,53 +145,6 @@ proc driver {name kind clamp x} {
     return [list $columns $gates]
 }
 
-# PMOS and NMOS sources of two code bits for both CSIs:
-#   VP1 | 1a | VPWR | 2a | VP2 | 2b | VPWR | 1b | VP1
-# and the NMOS strip below with the same lengths. With split, a tie column
-# parts the strips at VP2, whose two columns are joined in met1. Returns
-# {columns gates} with six columns, VP2 twice.
-proc pair {a la b lb x {split 0}} {
-    variable yp
-    variable yn
-    variable y_vp1
-    variable y_vn1
-    variable y_vp2
-    variable y_vn2
-    if {$split} {
-        lassign [strip pfet 0.45 $x $yp [list MP1S$a $la MP2S$a $la]] left gates
-        strip nfet 0.42 $x $yn [list MN1S$a $la MN2S$a $la]
-        set x [tie_after [lindex $left end]]
-        lassign [strip pfet 0.45 $x $yp [list MP2S$b $lb MP1S$b $lb]] right more
-        strip nfet 0.42 $x $yn [list MN2S$b $lb MN1S$b $lb]
-        set columns [concat $left $right]
-        lappend gates {*}$more
-        foreach column [list [lindex $left end] $x] {
-            mcon $column $y_vp2 h
-            rect locali [expr {$column - 0.085}] $y_vp2 [expr {$column + 0.085}] $yp
-            mcon $column $y_vn2 h
-            rect locali [expr {$column - 0.085}] $yn [expr {$column + 0.085}] $y_vn2
-        }
-        foreach y [list $y_vp2 $y_vn2] {
-            rect metal1 [lindex $left end] [expr {$y - 0.07}] $x [expr {$y + 0.07}]
-        }
-    } else {
-        lassign [strip pfet 0.45 $x $yp \
-                     [list MP1S$a $la MP2S$a $la MP2S$b $lb MP1S$b $lb]] columns gates
-        strip nfet 0.42 $x $yn [list MN1S$a $la MN2S$a $la MN2S$b $lb MN1S$b $lb]
-        set columns [linsert $columns 2 [lindex $columns 2]]
-    }
-    lassign $columns vp1 vpwr_a - - vpwr_b vp1_b
-    foreach column [list $vpwr_a $vpwr_b] {
-        supply $column 0.45 p
-        supply $column 0.42 n
-    }
-    foreach column [list $vp1 $vp1_b] {
-        mcon $column $y_vp1 h
-        mcon $column $y_vn1 h
-    }
-    return [list $columns $gates]
-}
-
 # Tie column on the first site clear of a device column at x. Returns the
 # first column place right of it.
 proc tie_after {x} {
@@ -217,47 +176,58 @@ proc csi_switch {csi x input setback} {
     return [list $vp $node $gate]
 }
 
-# Code bars: S joins the PMOS gates of a bit below the P strip, SB the NMOS
-# gates above the N strip
-proc s_bar {from to} {
-    rect poly $from 1.52 $to 1.87
-}
-proc sb_bar {from to} {
-    variable lane_sb
-    rect poly $from 0.77 $to $lane_sb
-}
-
-# Jumper of VP2 and VN2 under a pin over a long gate: li1 from the VP2 and
-# VN2 column along the gate to a stub beside the pin, where met1 takes over
-proc jumper {column stub} {
-    variable y_vn2
-    variable y_vp2
-    variable yn
-    variable yp
-    rect locali $column [expr {$yp - 0.085}] $stub [expr {$yp + 0.085}]
-    rect locali [expr {$stub - 0.085}] $y_vp2 [expr {$stub + 0.085}] [expr {$yp + 0.085}]
-    mcon $stub $y_vp2 h
-    rect locali $column [expr {$yn - 0.085}] $stub [expr {$yn + 0.085}]
-    rect locali [expr {$stub - 0.085}] [expr {$yn - 0.085}] [expr {$stub + 0.085}] $y_vn2
-    mcon $stub $y_vn2 h
-}
-
-# First x track in a window, or an error naming the pin
-proc track_in {name low high} {
-    set x [track $low]
-    if {$x > $high + 1e-9} {
-        error "pin $name has no x track between $low and $high um"
+# Wire of one layer along the points {x y x y ...}
+proc path {layer width points} {
+    set half [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} break
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+                    [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
     }
-    return $x
 }
 
-# Code pin at x: strip, and poly contact on the S bar below the PMOS gate
-proc code_pin {name x} {
-    variable lane_s
-    variable pin_high
-    variable pin_low
-    pin $name $x $pin_low $pin_high
-    polycon $x $lane_s
+proc poly_path  {points} { path poly 0.15 $points }
+proc li1_path   {points} { path locali 0.17 $points }
+proc met1_path  {points} { path metal1 0.14 $points }
+
+# Gates of one code bit joined below the PMOS strip down to y, or above the
+# NMOS strip up to y, across both gates and the column between them
+proc pgate_bar {left right y} {
+    rect poly $left [expr {$y - 0.075}] $right 1.87
+}
+proc ngate_bar {left right y} {
+    rect poly $left 0.82 $right [expr {$y + 0.075}]
+}
+
+# Inverter whose input arrives on a poly bar at y over its supply column.
+# Returns {supply output}.
+proc code_inverter {bit x y} {
+    lassign [stage I$bit INV $x sd] columns gates
+    lassign $columns supply output
+    rect poly $supply [expr {$y - 0.165}] [expr {[lindex $gates 0] + 0.075}] [expr {$y + 0.165}]
+    return [list $supply $output]
+}
+
+# One code line leaves its met1 track for the inverter at its end, and the
+# output of the inverter before takes the track over. The code runs in li1
+# from its pad on the track to y_in, the inverted code from the output
+# column at y_out to its pad. Returns the supply column of the inverter.
+proc exchange {bit output track y_in y_out} {
+    set drop [expr {$output + 0.34}]
+    set rise [expr {$drop + 0.43}]
+    set supply [expr {$rise + 0.34}]
+    mcon $drop $track h
+    li1_path [list $drop $track $drop $y_in $supply $y_in]
+    polycon $supply $y_in
+    li1_path [list $output $y_out $rise $y_out $rise $track]
+    mcon $rise $track h
+    return $supply
+}
+
+# A code lane of the bank meets its pin's contact
+proc lane_to_pad {x from to} {
+    rect poly [expr {$x - 0.135}] [expr {min($from, $to) - 0.075}] \
+              [expr {$x + 0.135}] [expr {max($from, $to) + 0.075}]
 }
 
 #-----------------------------------------------------------------------------
@@ -319,21 +289,37 @@ rect metal1 [expr {$cap1 - 0.115}] 1.115 [expr {$cap1 + 0.115}] [expr {$y_n1 + 0
 # A pin, IV1 with the clamps of CSI1, CSI1 switch
 #-----------------------------------------------------------------------------
 
-# B1 leaves IV0 on met1 for IV2 right of the sources; N1 comes in on met1
-mcon $b1 $y_b1 h
-set a [track [expr {$b1 + 0.43}]]
-pin A $a $pin_low 2.295
+# B1, A1 and N1 pass under the A strip in li1
+set a [track [expr {$b1 + 0.77}]]
+pin A $a $pin_low $pin_high
 polycon $a 1.30
+set near  [expr {$a - $pad_off}]
+set far   [expr {$a + $pad_off}]
+set a1_up [expr {$a + 0.95}]
 
-# A1 drops from its VN1 clear track to the one under the completion input
-set jog [expr {$a + 0.45}]
-lassign [driver V1 IV1 1 [expr {$jog + 0.36}]] columns gates
+li1_path [list $b1 $hop_mid $far $hop_mid]
+mcon $far $hop_mid h
+met1_path [list $far $hop_mid $far $y_b1]
+
+rect metal1 $a1_drop [expr {$y_a1 - 0.07}] $near [expr {$y_a1 + 0.07}]
+mcon $near $hop_low h
+li1_path [list $near $hop_low $a1_up $hop_low]
+mcon $a1_up $hop_low h
+met1_path [list $a1_up $hop_low $a1_up $y_a1_high]
+
+rect metal1 $comp1(node_pad) [expr {$y_n1 - 0.07}] $near [expr {$y_n1 + 0.07}]
+met1_path [list $near $y_n1 $near $hop_high]
+mcon $near $hop_high h
+li1_path [list $near $hop_high $far $hop_high]
+mcon $far $hop_high h
+met1_path [list $far $hop_high $far $y_n1]
+
+# IV1 and the clamps; the clamp column keeps its VN1 pad clear of A1's
+lassign [driver V1 IV1 1 [expr {$a1_up + $pad_off}]] columns gates
 lassign $columns vp1_clamp - a1
 rect poly [expr {$a - 0.135}] 1.225 [lindex $gates 0] 1.375
 mcon $a1 $y_a1_high h
-rect metal1 $jog [expr {$y_a1_high - 0.07}] $a1 [expr {$y_a1_high + 0.07}]
-rect metal1 [expr {$jog - 0.07}] [expr {$y_a1 - 0.07}] [expr {$jog + 0.07}] [expr {$y_a1_high + 0.07}]
-rect metal1 $a1_drop [expr {$y_a1 - 0.07}] [expr {$jog + 0.07}] [expr {$y_a1 + 0.07}]
+rect metal1 [expr {$a1_up - 0.07}] [expr {$y_a1_high - 0.07}] $a1 [expr {$y_a1_high + 0.07}]
 mcon $vp1_clamp $y_vp1 h
 mcon $vp1_clamp $y_vn1 h
 
@@ -341,88 +327,229 @@ mcon $vp1_clamp $y_vn1 h
 # poly contact before the switch
 lassign [csi_switch 1 [expr {[lindex $columns end] + $gap}] $a1 0.28] sw1_vp n1
 mcon $n1 $y_n1 h
-rect metal1 $comp1(node_pad) [expr {$y_n1 - 0.07}] $n1 [expr {$y_n1 + 0.07}]
+rect metal1 $far [expr {$y_n1 - 0.07}] $n1 [expr {$y_n1 + 0.07}]
 mcon $sw1_vp $y_vp1 h
 mcon $sw1_vp $y_vn1 h
-set vp1_from $vp1_clamp
 
 #-----------------------------------------------------------------------------
-# Code sources: S3 pin and inverter, sources of S3 and S0
+# PMOS sources of both CSIs
 #-----------------------------------------------------------------------------
 
-set s3 [track [expr {$n1 + 0.43}]]
-code_pin S3 $s3
-rect locali $s3 [expr {$lane_s - 0.085}] [expr {$s3 + 0.385}] [expr {$lane_s + 0.085}]
+# VP1 | S0 | VPWR | tie | VPWR | S0 | VP2 | S1 | VPWR | S1 | VP1 | S2 | VPWR
+# | S2 | VP2 | S3 | VPWR | S3 | VP1, with the code on poly lanes below the
+# strip. S3 is nearest the code pins and takes the top lane.
+set x [tie_after [expr {$n1 + 0.30}]]
+lassign [strip pfet 0.45 $x $yp {MP1S0 4.80}] first first_gates
+set x [tie_after [lindex $first end]]
+lassign [strip pfet 0.45 $x $yp \
+             {MP2S0 4.80 MP2S1 2.40 MP1S1 2.40}] second second_gates
+set tie_s1 [tie_after [lindex $second end]]
+set x [expr {$tie_s1 + 0.60}]
+lassign [strip pfet 0.45 $x $yp \
+             {MP1S2 1.20 MP2S2 1.20 MP2S3 0.60 MP1S3 0.60}] third third_gates
+lassign $first  p_vp1_0 p_vpwr_0
+lassign $second p_vpwr_1 p_vp2_0 p_vpwr_2 p_vp1_1
+lassign $third  p_vp1_2 p_vpwr_3 p_vp2_1 p_vpwr_4 p_vp1_3
+foreach column [list $p_vpwr_0 $p_vpwr_1 $p_vpwr_2 $p_vpwr_3 $p_vpwr_4] {
+    supply $column 0.45 p
+}
+foreach column [list $p_vp1_0 $p_vp1_1 $p_vp1_2 $p_vp1_3] {
+    mcon $column $y_vp1 h
+}
+foreach column [list $p_vp2_0 $p_vp2_1] {
+    rect locali [expr {$column - 0.085}] $y_vp2 [expr {$column + 0.085}] $yp
+    mcon $column $y_vp2 h
+}
 
-lassign [stage I3 INV [expr {$s3 + 0.43}] sd] columns gates
-set sb3 [lindex $columns end]
-
-lassign [pair 3 0.60 0 4.80 [expr {$sb3 + $gap}] 1] columns gates
-lassign $columns col0 col1 col2 col2b col3 col4
-lassign $gates g0 g1 g2 g3
-# S0 keeps clear of the met1 contacts that join the two VP2 columns
-set p0 [track_in S0 [expr {$col2b + $to_stub}] [expr {$col3 - $to_stub - $stub_to_column}]]
-code_pin S0 $p0
-jumper $col2b [expr {$p0 + $to_stub}]
-set vp2_from [expr {$p0 + $to_stub}]
-s_bar [expr {$s3 + 0.055}] [expr {$col2 - $reach}]
-s_bar [expr {$col2b + $reach}] [expr {$col4 + $gap + $reach + 0.15}]
-sb_bar [expr {$col0 + $reach}] [expr {$col2 - $reach}]
-sb_bar [expr {$col2b + $reach}] [expr {$col4 - $reach}]
-polycon $g0 $lane_sb h
-rect locali $sb3 [expr {$lane_sb - 0.085}] $g0 [expr {$lane_sb + 0.085}]
-polycon $g3 $lane_sb h
-
-# Inverters of S0 and S2 either side of a tie column
-lassign [stage I0 INV [expr {$col4 + $gap}] ds] columns gates
-lassign $columns sb0 vpwr0
-rect locali $g3 [expr {$lane_sb - 0.085}] $sb0 [expr {$lane_sb + 0.085}]
-lassign [stage I2 INV [tie_after $vpwr0] sd] columns gates
-set sb2 [lindex $columns end]
-set inv2 [lindex $gates 0]
+# Code lanes: S3 right under its gates, S2 and S1 lower, S0 lowest. S1 and
+# S0 rise to the levels that pass a tie column (0.925 to 1.445) before the
+# second strip.
+lassign $first_gates  g10
+lassign $second_gates g20 g21 g11
+lassign $third_gates  g12 g22 g23 g13
+pgate_bar [expr {$g23 - 0.30}] [expr {$g13 + 0.30}] 1.79
+pgate_bar [expr {$g12 - 0.60}] [expr {$g22 + 0.60}] 1.34
+pgate_bar [expr {$g21 - 1.20}] [expr {$g11 + 1.20}] 1.36
+pgate_bar [expr {$g10 - 2.40}] [expr {$g10 + 2.40}] 1.00
+pgate_bar [expr {$g20 - 2.40}] [expr {$g20 + 2.40}] 1.00
+poly_path [list [expr {$g10 + 2.40}] 1.00 [expr {$g20 - 2.40}] 1.00]
+set jog_s0 [expr {$tie_s1 - 0.265}]
+set jog_s1 [expr {$jog_s0 + 0.36}]
+set x_last $p_vp1_3
+set step_s3 [expr {$x_last + 0.40}]
+set step_s2 [expr {$step_s3 + 0.36}]
+set step_s1 [expr {$step_s2 + 0.36}]
 
 #-----------------------------------------------------------------------------
-# Sources of S2 and S1, inverter S1
+# Code pins
 #-----------------------------------------------------------------------------
 
-# The S2 pin window over a 1.20 um gate is narrower than the track pitch, so
-# the pair moves right until a track falls inside it
-set x [expr {$sb2 + $gap}]
-set p2 [track [expr {$x + 2 * $reach + 1.20 + $stub_to_column + $to_stub}]]
-set x [expr {$x + max(0.0, $p2 - ($x + 4 * $reach + 2 * 1.20 - $to_pin))}]
-lassign [pair 2 1.20 1 2.40 $x] columns gates
-lassign $columns col0 col1 col2 col2b col3 col4
-lassign $gates g0 g1 g2 g3
-set p2 [track_in S2 [expr {$col1 + $stub_to_column + $to_stub}] [expr {$col2 - $to_pin}]]
-set p1 [track_in S1 [expr {$col2 + $to_pin}] [expr {$col3 - $to_stub - $stub_to_column}]]
-code_pin S2 $p2
-code_pin S1 $p1
-jumper $col2 [expr {$p2 - $to_stub}]
-jumper $col2 [expr {$p1 + $to_stub}]
-set vp2_to    [expr {$p2 - $to_stub}]
-set vp2_again [expr {$p1 + $to_stub}]
-s_bar [expr {$inv2 - 0.075}] [expr {$col2 - $reach}]
-s_bar [expr {$col2 + $reach}] [expr {$col4 + $gap + $reach + 0.15}]
-sb_bar [expr {$col0 + $reach}] [expr {$col2 - $reach}]
-sb_bar [expr {$col2 + $reach}] [expr {$col4 - $reach}]
-polycon $g0 $lane_sb h
-rect locali $sb2 [expr {$lane_sb - 0.085}] $g0 [expr {$lane_sb + 0.085}]
-polycon $g3 $lane_sb h
-set vp1_to $col4
+# S0, S1, S2 and S3 side by side. Nothing but VP2, VN1 and B1 passes the
+# bank, in li1 above and below the strips. Each code line leaves its pin on
+# a poly lane both ways, to the PMOS sources on the left and to its inverter
+# on the right; the lanes keep their order and step round the contacts.
+set vp2_in  [expr {$x_last + $pad_off}]
+set vn1_in  [expr {$x_last + $pad_off}]
+set b1_in   [expr {$vn1_in + $pad_off}]
+set p0 [track [expr {max($step_s1 + 0.42, $b1_in + $pad_off)}]]
+set p1 [expr {$p0 + $bank_pitch}]
+set p2 [expr {$p1 + $bank_pitch}]
+set p3 [expr {$p2 + $bank_pitch}]
+set out_edge [expr {$p3 + $pad_off}]
+set vn1_out  [expr {$out_edge + $pad_off}]
 
-lassign [stage I1 INV [expr {$col4 + $gap}] ds] columns gates
-lassign $columns sb1 inv1_vpwr
-rect locali $g3 [expr {$lane_sb - 0.085}] $sb1 [expr {$lane_sb + 0.085}]
+foreach {name x y} [list S0 $p0 1.34 S1 $p1 1.70 S2 $p2 1.79 S3 $p3 1.79] {
+    pin $name $x $pin_low $pin_high
+    polycon $x $y
+}
+
+# rails and B1 under the strips
+met1_path [list $p_vp2_0 $y_vp2 $vp2_in $y_vp2 $vp2_in $hop_high]
+mcon $vp2_in $hop_high h
+li1_path [list $vp2_in $hop_high $out_edge $hop_high]
+mcon $out_edge $hop_high h
+rect metal1 $vp1_clamp [expr {$y_vn1 - 0.115}] $vn1_in [expr {$y_vn1 + 0.025}]
+mcon $vn1_in $hop_low h
+li1_path [list $vn1_in $hop_low $vn1_out $hop_low]
+mcon $vn1_out $hop_low h
+rect metal1 $far [expr {$y_b1 - 0.07}] $b1_in [expr {$y_b1 + 0.07}]
+met1_path [list $b1_in $y_b1 $b1_in $hop_mid]
+mcon $b1_in $hop_mid h
+li1_path [list $b1_in $hop_mid $out_edge $hop_mid]
+mcon $out_edge $hop_mid h
+met1_path [list $out_edge $hop_mid $out_edge $y_b1]
+rect metal1 $vp1_clamp [expr {$y_vp1 - 0.025}] $x_last [expr {$y_vp1 + 0.115}]
+
+# code lanes from the sources to the pins and on
+poly_path [list [expr {$g20 + 2.40}] 1.00 $jog_s0 1.00 $jog_s0 0.44 $p0 0.44]
+poly_path [list [expr {$g11 + 1.20}] 1.36 $jog_s1 1.36 $jog_s1 0.89 \
+                $step_s1 0.89 $step_s1 1.79 $p1 1.79]
+poly_path [list [expr {$g22 + 0.60}] 1.34 $step_s2 1.34 $step_s2 2.15 $p2 2.15]
+poly_path [list [expr {$g13 + 0.30}] 1.79 $step_s3 1.79 $step_s3 2.51 $p3 2.51]
+lane_to_pad $p0 0.44 1.34
+lane_to_pad $p1 1.79 0.98
+lane_to_pad $p2 2.15 1.34
+lane_to_pad $p3 2.51 1.79
+
+#-----------------------------------------------------------------------------
+# Code inverters
+#-----------------------------------------------------------------------------
+
+# The lanes of S0, S1 and S3 go up to met1 tracks, S2 runs on in poly to the
+# first inverter
+set up_s0 [expr {$vn1_out + $pad_off}]
+set jog_s1b [expr {$up_s0 + 0.45}]
+set up_s1 [expr {$jog_s1b + 0.09}]
+set up_s3 [expr {$up_s1 + 0.50}]
+poly_path [list $p0 0.44 $up_s0 0.44]
+polycon $up_s0 0.44 h
+li1_path [list $up_s0 0.44 $up_s0 $track_low]
+mcon $up_s0 $track_low h
+poly_path [list $p1 0.98 $jog_s1b 0.98 $jog_s1b 0.80 $up_s1 0.80]
+polycon $up_s1 0.80 h
+li1_path [list $up_s1 0.80 $up_s1 $track_mid]
+mcon $up_s1 $track_mid h
+poly_path [list $p3 1.79 $up_s3 1.79]
+polycon $up_s3 1.79 h
+mcon $up_s3 $track_high h
+
+set x [tie_after [expr {$up_s3 + 0.05}]]
+poly_path [list $p2 1.34 $x 1.34]
+lassign [code_inverter 2 $x 1.34] - out2
+set x [exchange 0 $out2 $track_low 1.18 $hop_low]
+lassign [code_inverter 0 $x 1.18] - out0
+set x [exchange 1 $out0 $track_mid 1.18 $track_high]
+lassign [code_inverter 1 $x 1.18] - out1
+set x [exchange 3 $out1 $track_high 1.52 2.20]
+lassign [code_inverter 3 $x 1.52] - out3
+
+# met1 tracks across the inverters: each code line ends at the contact of
+# its inverter, where the inverted code of the inverter before takes over
+set drop0 [expr {$out2 + 0.34}]
+set drop1 [expr {$out0 + 0.34}]
+set drop3 [expr {$out1 + 0.34}]
+rect metal1 $up_s0 [expr {$track_low - 0.07}] $drop0 [expr {$track_low + 0.07}]
+rect metal1 $up_s1 [expr {$track_mid - 0.07}] $drop1 [expr {$track_mid + 0.07}]
+rect metal1 $up_s3 [expr {$track_high - 0.07}] $drop3 [expr {$track_high + 0.07}]
+
+#-----------------------------------------------------------------------------
+# NMOS sources of both CSIs
+#-----------------------------------------------------------------------------
+
+# The inverted code comes down to poly lanes above the strip, SB3 lowest
+set sb3_up [expr {$out3 + 0.40}]
+set sb2_up [expr {$sb3_up + 0.55}]
+set sb1_up [expr {$sb2_up + 0.55}]
+set sb0_up [expr {$sb1_up + 0.50}]
+rect metal1 [expr {$drop0 + 0.43}] [expr {$track_low - 0.07}] $sb2_up [expr {$track_low + 0.07}]
+rect metal1 [expr {$drop1 + 0.43}] [expr {$track_mid - 0.07}] $sb0_up [expr {$track_mid + 0.07}]
+rect metal1 [expr {$drop3 + 0.43}] [expr {$track_high - 0.07}] $sb1_up [expr {$track_high + 0.07}]
+li1_path [list $out3 0.90 $sb3_up 0.90]
+polycon $sb3_up 0.90 h
+mcon $sb2_up $track_low h
+li1_path [list $sb2_up $track_low $sb2_up 1.32]
+polycon $sb2_up 1.32 h
+mcon $sb1_up $track_high h
+li1_path [list $sb1_up $track_high $sb1_up 1.74]
+polycon $sb1_up 1.74 h
+mcon $sb0_up $track_mid h
+li1_path [list $sb0_up $track_mid $sb0_up 2.16]
+polycon $sb0_up 2.16 h
+
+# VN1 | S3 | VGND | S3 | VN2 | S2 | VGND | S2 | VN1 | tie | VN1 | S1 | VGND
+# | S1 | VN2 | S0 | VGND | tie | VGND | S0 | VN1
+set x [expr {$sb0_up + 0.25}]
+lassign [strip nfet 0.42 $x $yn \
+             {MN1S3 0.60 MN2S3 0.60 MN2S2 1.20 MN1S2 1.20}] near_n near_gates
+set tie_n [tie_after [expr {[lindex $near_n end] + 0.46}]]
+lassign [strip nfet 0.42 $tie_n $yn {MN1S1 2.40 MN2S1 2.40 MN2S0 4.80}] mid_n mid_gates
+set x [tie_after [lindex $mid_n end]]
+lassign [strip nfet 0.42 $x $yn {MN1S0 4.80}] far_n far_gates
+lassign $near_n n_vn1_0 n_vgnd_0 n_vn2_0 n_vgnd_1 n_vn1_1
+lassign $mid_n  n_vn1_2 n_vgnd_2 n_vn2_1 n_vgnd_3
+lassign $far_n  n_vgnd_4 n_vn1_3
+foreach column [list $n_vgnd_0 $n_vgnd_1 $n_vgnd_2 $n_vgnd_3 $n_vgnd_4] {
+    supply $column 0.42 n
+}
+foreach column [list $n_vn1_0 $n_vn1_1 $n_vn1_2 $n_vn1_3] {
+    mcon $column $y_vn1 h
+}
+foreach column [list $n_vn2_0 $n_vn2_1] {
+    rect locali [expr {$column - 0.085}] $yn [expr {$column + 0.085}] $y_vn2
+    mcon $column $y_vn2 h
+}
+
+# Inverted code lanes; SB1 and SB0 step down to the tie levels
+lassign $near_gates h13 h23 h22 h12
+lassign $mid_gates  h11 h21 h20
+lassign $far_gates  h10
+set step_sb1 [expr {[lindex $near_n end] + 0.37}]
+set step_sb0 [expr {$step_sb1 + 0.36}]
+ngate_bar [expr {$h13 - 0.30}] [expr {$h23 + 0.30}] 0.90
+ngate_bar [expr {$h22 - 0.60}] [expr {$h12 + 0.60}] 1.32
+ngate_bar [expr {$h11 - 1.20}] [expr {$h21 + 1.20}] 1.00
+ngate_bar [expr {$h20 - 2.40}] [expr {$h20 + 2.40}] 1.36
+ngate_bar [expr {$h10 - 2.40}] [expr {$h10 + 2.40}] 1.36
+poly_path [list $sb3_up 0.90 [expr {$h13 - 0.30}] 0.90]
+poly_path [list $sb2_up 1.32 [expr {$h22 - 0.60}] 1.32]
+poly_path [list $sb1_up 1.74 $step_sb1 1.74 $step_sb1 1.00 [expr {$h11 - 1.20}] 1.00]
+poly_path [list $sb0_up 2.16 $step_sb0 2.16 $step_sb0 1.36 [expr {$h20 - 2.40}] 1.36]
+poly_path [list [expr {$h20 + 2.40}] 1.36 [expr {$h10 - 2.40}] 1.36]
+
+# rails across the inverters and the NMOS sources
+rect metal1 $vn1_out [expr {$y_vn1 - 0.115}] $n_vn1_3 [expr {$y_vn1 + 0.025}]
 
 #-----------------------------------------------------------------------------
 # IV2 with the clamps of CSI2, CSI2 switch
 #-----------------------------------------------------------------------------
 
-# B1 comes down from its met1 track to the driver's gates
-set b1_drop [expr {[tie_after $inv1_vpwr] + 0.20}]
+# B1 comes down from its met1 track to the driver's gates, and VP2 from
+# above the NMOS sources to its level at the clamp and the switch
+set b1_drop [expr {[tie_after $n_vn1_3] + 0.20}]
 polycon $b1_drop 1.30
 mcon $b1_drop $y_b1 h
-rect metal1 $b1 [expr {$y_b1 - 0.07}] $b1_drop [expr {$y_b1 + 0.07}]
+rect metal1 $out_edge [expr {$y_b1 - 0.07}] $b1_drop [expr {$y_b1 + 0.07}]
+met1_path [list $out_edge $y_high $b1_drop $y_high $b1_drop $y_vp2]
 lassign [driver V2 IV2 2 [expr {$b1_drop + 0.60}]] columns gates
 lassign $columns vp2_clamp - c1
 rect poly [expr {$b1_drop - 0.135}] 1.225 [lindex $gates 0] 1.375
@@ -436,12 +563,8 @@ foreach column [list $vp2_clamp $vp2] {
         rect locali [expr {$column - 0.085}] [lindex $stub 0] [expr {$column + 0.085}] [lindex $stub 1]
     }
 }
-
-# VP2 and VN2 from the S0 jumper to the S2 jumper, and on to the switch
-foreach y [list $y_vp2 $y_vn2] {
-    rect metal1 $vp2_from [expr {$y - 0.07}] $vp2_to [expr {$y + 0.07}]
-    rect metal1 $vp2_again [expr {$y - 0.07}] $vp2 [expr {$y + 0.07}]
-}
+met1_path [list $b1_drop $y_vp2 $vp2 $y_vp2]
+met1_path [list $n_vn2_0 $y_vn2 $vp2 $y_vn2]
 
 #-----------------------------------------------------------------------------
 # Completion path on N2
@@ -466,14 +589,7 @@ set x [expr {[track [expr {$x + $gap + $span}]] - $span}]
 lassign [stage V3 IV3 $x sd] columns gates
 set out [lindex $columns end]
 rect poly $cap2 0.95 [expr {[lindex $gates end] + 0.075}] 1.37
-pin X $out $pin_low $pin_high
-
-#-----------------------------------------------------------------------------
-# Virtual rails VP1 and VN1
-#-----------------------------------------------------------------------------
-
-# the lines keep to the supply side of their contacts, away from VP2 and VN2
-rail $vp1_from $vp1_to [expr {$y_vp1 - 0.025}] [expr {$y_vp1 + 0.115}]
-rail $vp1_from $vp1_to [expr {$y_vn1 - 0.115}] [expr {$y_vn1 + 0.025}]
+pin X $out 0.255 2.465
+strips_alone
 
 width [expr {$out + 0.69}]

@@ -59,12 +59,16 @@ proc dolay::views::pins {ports pins} {
     }
 }
 
-proc dolay::views::write {cell out} {
+proc dolay::views::write {cell out {strips_alone 0}} {
     foreach kind {mag gds lef} {
         file mkdir [file join $out $kind]
     }
     gds write [file join $out gds $cell.gds]
-    lef write [file join $out lef $cell.lef]
+    if {$strips_alone} {
+        lef write [file join $out lef $cell.lef] -pinonly
+    } else {
+        lef write [file join $out lef $cell.lef]
+    }
     # save renames the cell after a path it is given, so it saves from the folder
     set here [pwd]
     cd [file join $out mag]
