@@ -376,7 +376,9 @@ proc dolay::pins::others {macro layer pin} {
 # edges included, is a candidate, and the via's li1 pad may overhang the
 # rectangle. A candidate is kept when the pad keeps li1 spacing from other li1
 # and the met1 pad of L1M1_PR or of the turned L1M1_PR_R keeps met1 spacing
-# from every met1 of the cell, rails and OBS included.
+# from every met1 of the cell, rails and OBS included. li1 that touches the
+# pin is its own node written as obstruction (a LEF written with -pinonly),
+# and the router needs no space from it.
 proc dolay::pins::grid_points {macros cell pin} {
     variable x_origin
     variable x_pitch
@@ -399,7 +401,10 @@ proc dolay::pins::grid_points {macros cell pin} {
     if {[dict exists $macro pins $pin layers li1]} {
         set strips [dict get $macro pins $pin layers li1]
     }
-    set li1  [others $macro li1 $pin]
+    set li1 {}
+    foreach rect [others $macro li1 $pin] {
+        if {[clear $rect $strips 1]} { lappend li1 $rect }
+    }
     set met1 [others $macro met1 $pin]
 
     set points {}

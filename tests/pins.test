@@ -183,6 +183,55 @@ test pins-lef-1 {polygon pins are refused} -body {
 } -returnCodes error -match glob -result {pins: */polygon.lef line 5: polygons are not read}
 
 #-----------------------------------------------------------------------------
+# Pin columns
+#-----------------------------------------------------------------------------
+
+proc column {name} {
+    global cases
+    dolay::pins::column_clear [file join $cases $name.lef]
+}
+
+test pins-column-1 {met1 0.29 um left of the track is clear} -body {
+    column column_left_290
+} -result {}
+
+test pins-column-2 {met1 0.29 um right of the track is clear} -body {
+    column column_right_290
+} -result {}
+
+test pins-column-3 {met1 0.285 um right of the track is clear} -body {
+    column column_right_285
+} -result {}
+
+test pins-column-4 {met1 0.28 um right of the track is listed} -body {
+    column column_right_280
+} -result {{column_right_280 P 1.15 {1.43 0.6 1.72 2.4}}}
+
+test pins-column-5 {a missing LEF fails} -body {
+    dolay::pins::column_clear [file join $scratch absent.lef]
+} -returnCodes error -match glob -result {pins: no LEF */absent.lef}
+
+test pins-column-6 {a rectangle cut short fails} -body {
+    column column_garbled
+} -returnCodes error -match glob -result {pins: */column_garbled.lef line 11: cannot parse 'RECT 1.065 1.105 1.235 ;'}
+
+test pins-column-7 {a file without a macro fails} -body {
+    set file [file join $scratch empty.lef]
+    set handle [open $file w]
+    puts $handle "VERSION 5.7 ;\nEND LIBRARY"
+    close $handle
+    dolay::pins::column_clear $file
+} -returnCodes error -match glob -result {pins: */empty.lef holds no macro}
+
+test pins-column-8 {no cell met1 reaches a pin column of dldc4_1} -body {
+    dolay::pins::column_clear [file join $root lef dldc4_1.lef]
+} -result {}
+
+test pins-column-9 {no cell met1 reaches a pin column of dlcs1_1} -body {
+    dolay::pins::column_clear [file join $root lef dlcs1_1.lef]
+} -result {}
+
+#-----------------------------------------------------------------------------
 # Bench
 #-----------------------------------------------------------------------------
 
