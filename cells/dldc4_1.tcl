@@ -224,6 +224,12 @@ proc exchange {bit output track y_in y_out} {
     return $supply
 }
 
+# Gate span of the devices between two contact columns
+proc span {left right} {
+    variable reach
+    list [expr {$left + $reach}] [expr {$right - $reach}]
+}
+
 # A code lane of the bank meets its pin's contact
 proc lane_to_pad {x from to} {
     rect poly [expr {$x - 0.135}] [expr {min($from, $to) - 0.075}] \
@@ -339,14 +345,14 @@ mcon $sw1_vp $y_vn1 h
 # | S2 | VP2 | S3 | VPWR | S3 | VP1, with the code on poly lanes below the
 # strip. S3 is nearest the code pins and takes the top lane.
 set x [tie_after [expr {$n1 + 0.30}]]
-lassign [strip pfet 0.45 $x $yp {MP1S0 4.80}] first first_gates
+lassign [strip pfet 0.45 $x $yp {MP1S0 4.80}] first
 set x [tie_after [lindex $first end]]
 lassign [strip pfet 0.45 $x $yp \
-             {MP2S0 4.80 MP2S1 2.40 MP1S1 2.40}] second second_gates
+             {MP2S0 4.80 MP2S1 2.40 MP1S1 2.40}] second
 set tie_s1 [tie_after [lindex $second end]]
 set x [expr {$tie_s1 + 0.60}]
 lassign [strip pfet 0.45 $x $yp \
-             {MP1S2 1.20 MP2S2 1.20 MP2S3 0.60 MP1S3 0.60}] third third_gates
+             {MP1S2 1.20 MP2S2 1.20 MP2S3 0.60 MP1S3 0.60}] third
 lassign $first  p_vp1_0 p_vpwr_0
 lassign $second p_vpwr_1 p_vp2_0 p_vpwr_2 p_vp1_1
 lassign $third  p_vp1_2 p_vpwr_3 p_vp2_1 p_vpwr_4 p_vp1_3
@@ -364,15 +370,12 @@ foreach column [list $p_vp2_0 $p_vp2_1] {
 # Code lanes: S3 right under its gates, S2 and S1 lower, S0 lowest. S1 and
 # S0 rise to the levels that pass a tie column (0.925 to 1.445) before the
 # second strip.
-lassign $first_gates  g10
-lassign $second_gates g20 g21 g11
-lassign $third_gates  g12 g22 g23 g13
-pgate_bar [expr {$g23 - 0.30}] [expr {$g13 + 0.30}] 1.79
-pgate_bar [expr {$g12 - 0.60}] [expr {$g22 + 0.60}] 1.34
-pgate_bar [expr {$g21 - 1.20}] [expr {$g11 + 1.20}] 1.36
-pgate_bar [expr {$g10 - 2.40}] [expr {$g10 + 2.40}] 1.00
-pgate_bar [expr {$g20 - 2.40}] [expr {$g20 + 2.40}] 1.00
-poly_path [list [expr {$g10 + 2.40}] 1.00 [expr {$g20 - 2.40}] 1.00]
+pgate_bar {*}[span $p_vp2_1 $p_vp1_3] 1.79
+pgate_bar {*}[span $p_vp1_2 $p_vp2_1] 1.34
+pgate_bar {*}[span $p_vp2_0 $p_vp1_1] 1.36
+pgate_bar {*}[span $p_vp1_0 $p_vpwr_0] 1.00
+pgate_bar {*}[span $p_vpwr_1 $p_vp2_0] 1.00
+poly_path [list [expr {$p_vpwr_0 - $reach}] 1.00 [expr {$p_vpwr_1 + $reach}] 1.00]
 set jog_s0 [expr {$tie_s1 - 0.265}]
 set jog_s1 [expr {$jog_s0 + 0.36}]
 set x_last $p_vp1_3
@@ -421,11 +424,11 @@ met1_path [list $out_edge $hop_mid $out_edge $y_b1]
 rect metal1 $vp1_clamp [expr {$y_vp1 - 0.025}] $x_last [expr {$y_vp1 + 0.115}]
 
 # code lanes from the sources to the pins and on
-poly_path [list [expr {$g20 + 2.40}] 1.00 $jog_s0 1.00 $jog_s0 0.44 $p0 0.44]
-poly_path [list [expr {$g11 + 1.20}] 1.36 $jog_s1 1.36 $jog_s1 0.89 \
+poly_path [list [expr {$p_vp2_0 - $reach}] 1.00 $jog_s0 1.00 $jog_s0 0.44 $p0 0.44]
+poly_path [list [expr {$p_vp1_1 - $reach}] 1.36 $jog_s1 1.36 $jog_s1 0.89 \
                 $step_s1 0.89 $step_s1 1.79 $p1 1.79]
-poly_path [list [expr {$g22 + 0.60}] 1.34 $step_s2 1.34 $step_s2 2.15 $p2 2.15]
-poly_path [list [expr {$g13 + 0.30}] 1.79 $step_s3 1.79 $step_s3 2.51 $p3 2.51]
+poly_path [list [expr {$p_vp2_1 - $reach}] 1.34 $step_s2 1.34 $step_s2 2.15 $p2 2.15]
+poly_path [list [expr {$p_vp1_3 - $reach}] 1.79 $step_s3 1.79 $step_s3 2.51 $p3 2.51]
 lane_to_pad $p0 0.44 1.34
 lane_to_pad $p1 1.79 0.98
 lane_to_pad $p2 2.15 1.34
@@ -499,12 +502,11 @@ polycon $sb0_up 2.16 h
 # VN1 | S3 | VGND | S3 | VN2 | S2 | VGND | S2 | VN1 | tie | VN1 | S1 | VGND
 # | S1 | VN2 | S0 | VGND | tie | VGND | S0 | VN1
 set x [expr {$sb0_up + 0.25}]
-lassign [strip nfet 0.42 $x $yn \
-             {MN1S3 0.60 MN2S3 0.60 MN2S2 1.20 MN1S2 1.20}] near_n near_gates
+lassign [strip nfet 0.42 $x $yn {MN1S3 0.60 MN2S3 0.60 MN2S2 1.20 MN1S2 1.20}] near_n
 set tie_n [tie_after [expr {[lindex $near_n end] + 0.46}]]
-lassign [strip nfet 0.42 $tie_n $yn {MN1S1 2.40 MN2S1 2.40 MN2S0 4.80}] mid_n mid_gates
+lassign [strip nfet 0.42 $tie_n $yn {MN1S1 2.40 MN2S1 2.40 MN2S0 4.80}] mid_n
 set x [tie_after [lindex $mid_n end]]
-lassign [strip nfet 0.42 $x $yn {MN1S0 4.80}] far_n far_gates
+lassign [strip nfet 0.42 $x $yn {MN1S0 4.80}] far_n
 lassign $near_n n_vn1_0 n_vgnd_0 n_vn2_0 n_vgnd_1 n_vn1_1
 lassign $mid_n  n_vn1_2 n_vgnd_2 n_vn2_1 n_vgnd_3
 lassign $far_n  n_vgnd_4 n_vn1_3
@@ -520,21 +522,18 @@ foreach column [list $n_vn2_0 $n_vn2_1] {
 }
 
 # Inverted code lanes; SB1 and SB0 step down to the tie levels
-lassign $near_gates h13 h23 h22 h12
-lassign $mid_gates  h11 h21 h20
-lassign $far_gates  h10
-set step_sb1 [expr {[lindex $near_n end] + 0.37}]
+set step_sb1 [expr {$n_vn1_1 + 0.37}]
 set step_sb0 [expr {$step_sb1 + 0.36}]
-ngate_bar [expr {$h13 - 0.30}] [expr {$h23 + 0.30}] 0.90
-ngate_bar [expr {$h22 - 0.60}] [expr {$h12 + 0.60}] 1.32
-ngate_bar [expr {$h11 - 1.20}] [expr {$h21 + 1.20}] 1.00
-ngate_bar [expr {$h20 - 2.40}] [expr {$h20 + 2.40}] 1.36
-ngate_bar [expr {$h10 - 2.40}] [expr {$h10 + 2.40}] 1.36
-poly_path [list $sb3_up 0.90 [expr {$h13 - 0.30}] 0.90]
-poly_path [list $sb2_up 1.32 [expr {$h22 - 0.60}] 1.32]
-poly_path [list $sb1_up 1.74 $step_sb1 1.74 $step_sb1 1.00 [expr {$h11 - 1.20}] 1.00]
-poly_path [list $sb0_up 2.16 $step_sb0 2.16 $step_sb0 1.36 [expr {$h20 - 2.40}] 1.36]
-poly_path [list [expr {$h20 + 2.40}] 1.36 [expr {$h10 - 2.40}] 1.36]
+ngate_bar {*}[span $n_vn1_0 $n_vn2_0] 0.90
+ngate_bar {*}[span $n_vn2_0 $n_vn1_1] 1.32
+ngate_bar {*}[span $n_vn1_2 $n_vn2_1] 1.00
+ngate_bar {*}[span $n_vn2_1 $n_vgnd_3] 1.36
+ngate_bar {*}[span $n_vgnd_4 $n_vn1_3] 1.36
+poly_path [list $sb3_up 0.90 [expr {$n_vn1_0 + $reach}] 0.90]
+poly_path [list $sb2_up 1.32 [expr {$n_vn2_0 + $reach}] 1.32]
+poly_path [list $sb1_up 1.74 $step_sb1 1.74 $step_sb1 1.00 [expr {$n_vn1_2 + $reach}] 1.00]
+poly_path [list $sb0_up 2.16 $step_sb0 2.16 $step_sb0 1.36 [expr {$n_vn2_1 + $reach}] 1.36]
+poly_path [list [expr {$n_vgnd_3 - $reach}] 1.36 [expr {$n_vgnd_4 + $reach}] 1.36]
 
 # rails across the inverters and the NMOS sources
 rect metal1 $vn1_out [expr {$y_vn1 - 0.115}] $n_vn1_3 [expr {$y_vn1 + 0.025}]
