@@ -16,6 +16,9 @@ set y_a1      0.51
 set y_a1_high 0.85
 set y_n1      1.53
 set y_high    2.225
+set y_far     0.87
+set y_far_n   1.53
+set y_far_p   1.87
 
 # li1 levels of the wires that pass under a pin strip
 set hop_high 2.21
@@ -367,6 +370,12 @@ foreach column [list $p_vp2_0 $p_vp2_1] {
     mcon $column $y_vp2 h
 }
 
+# VP1 also runs low across the strip, where it picks up as much capacitance
+# as the VN1 line that crosses to the NMOS sources
+rect locali [expr {$p_vp1_0 - 0.085}] $y_vn1 [expr {$p_vp1_0 + 0.085}] $yp
+mcon $p_vp1_0 $y_vn1 h
+rect metal1 [expr {$p_vp1_0 - 0.145}] 0.43 [expr {$p_vp1_0 + 16.8}] 0.57
+
 # Code lanes: S3 right under its gates, S2 and S1 lower, S0 lowest. S1 and
 # S0 rise to the levels that pass a tie column (0.925 to 1.445) before the
 # second strip.
@@ -411,7 +420,10 @@ met1_path [list $p_vp2_0 $y_vp2 $vp2_in $y_vp2 $vp2_in $hop_high]
 mcon $vp2_in $hop_high h
 li1_path [list $vp2_in $hop_high $out_edge $hop_high]
 mcon $out_edge $hop_high h
-rect metal1 $vp1_clamp [expr {$y_vn1 - 0.115}] $vn1_in [expr {$y_vn1 + 0.025}]
+set vn1_up [expr {$n1 + 0.30}]
+rect metal1 $vp1_clamp [expr {$y_vn1 - 0.115}] [expr {$vn1_up + 0.07}] [expr {$y_vn1 + 0.025}]
+rect metal1 [expr {$vn1_up - 0.07}] [expr {$y_vn1 - 0.115}] [expr {$vn1_up + 0.07}] $y_far
+met1_path [list $vn1_up $y_far $vn1_in $y_far $vn1_in $hop_low]
 mcon $vn1_in $hop_low h
 li1_path [list $vn1_in $hop_low $vn1_out $hop_low]
 mcon $vn1_out $hop_low h
@@ -501,7 +513,7 @@ polycon $sb0_up 2.16 h
 
 # VN1 | S3 | VGND | S3 | VN2 | S2 | VGND | S2 | VN1 | tie | VN1 | S1 | VGND
 # | S1 | VN2 | S0 | VGND | tie | VGND | S0 | VN1
-set x [expr {$sb0_up + 0.25}]
+set x [expr {$sb0_up + 0.43}]
 lassign [strip nfet 0.42 $x $yn {MN1S3 0.60 MN2S3 0.60 MN2S2 1.20 MN1S2 1.20}] near_n
 set tie_n [tie_after [expr {[lindex $near_n end] + 0.46}]]
 lassign [strip nfet 0.42 $tie_n $yn {MN1S1 2.40 MN2S1 2.40 MN2S0 4.80}] mid_n
@@ -514,11 +526,12 @@ foreach column [list $n_vgnd_0 $n_vgnd_1 $n_vgnd_2 $n_vgnd_3 $n_vgnd_4] {
     supply $column 0.42 n
 }
 foreach column [list $n_vn1_0 $n_vn1_1 $n_vn1_2 $n_vn1_3] {
-    mcon $column $y_vn1 h
+    rect locali [expr {$column - 0.085}] $yn [expr {$column + 0.085}] $y_far_n
+    mcon $column $y_far_n h
 }
+mcon $n_vn1_0 $y_vn1 h
 foreach column [list $n_vn2_0 $n_vn2_1] {
-    rect locali [expr {$column - 0.085}] $yn [expr {$column + 0.085}] $y_vn2
-    mcon $column $y_vn2 h
+    mcon $column $y_vn1 h
 }
 
 # Inverted code lanes; SB1 and SB0 step down to the tie levels
@@ -536,7 +549,11 @@ poly_path [list $sb0_up 2.16 $step_sb0 2.16 $step_sb0 1.36 [expr {$n_vn2_1 + $re
 poly_path [list [expr {$n_vgnd_3 - $reach}] 1.36 [expr {$n_vgnd_4 + $reach}] 1.36]
 
 # rails across the inverters and the NMOS sources
-rect metal1 $vn1_out [expr {$y_vn1 - 0.115}] $n_vn1_3 [expr {$y_vn1 + 0.025}]
+# VN2 also runs high and in the middle of the strip, to match VP2
+rect metal1 $vn1_out [expr {$y_vn1 - 0.115}] $n_vn1_0 [expr {$y_vn1 + 0.025}]
+rect metal1 $n_vn1_0 [expr {$y_far_n - 0.07}] $n_vn1_3 [expr {$y_far_n + 0.07}]
+set vp2_down [expr {$sb1_up + 0.36}]
+met1_path [list $out_edge $y_high $vp2_down $y_high $vp2_down $y_far_p]
 
 #-----------------------------------------------------------------------------
 # IV2 with the clamps of CSI2, CSI2 switch
@@ -548,7 +565,7 @@ set b1_drop [expr {[tie_after $n_vn1_3] + 0.20}]
 polycon $b1_drop 1.30
 mcon $b1_drop $y_b1 h
 rect metal1 $out_edge [expr {$y_b1 - 0.07}] $b1_drop [expr {$y_b1 + 0.07}]
-met1_path [list $out_edge $y_high $b1_drop $y_high $b1_drop $y_vp2]
+met1_path [list $vp2_down $y_far_p $b1_drop $y_far_p $b1_drop $y_vp2]
 lassign [driver V2 IV2 2 [expr {$b1_drop + 0.60}]] columns gates
 lassign $columns vp2_clamp - c1
 rect poly [expr {$b1_drop - 0.135}] 1.225 [lindex $gates 0] 1.375
@@ -557,13 +574,12 @@ rect poly [expr {$b1_drop - 0.135}] 1.225 [lindex $gates 0] 1.375
 # poly contact before the switch, clear of the VN2 stub
 lassign [csi_switch 2 [expr {[lindex $columns end] + 0.80}] $c1 0.45] vp2 n2 gate
 foreach column [list $vp2_clamp $vp2] {
-    foreach {y stub} [list $y_vp2 [list $y_vp2 $yp] $y_vn2 [list $yn $y_vn2]] {
-        mcon $column $y h
-        rect locali [expr {$column - 0.085}] [lindex $stub 0] [expr {$column + 0.085}] [lindex $stub 1]
-    }
+    mcon $column $y_vp2 h
+    rect locali [expr {$column - 0.085}] $y_vp2 [expr {$column + 0.085}] $yp
+    mcon $column $y_vn1 h
 }
 met1_path [list $b1_drop $y_vp2 $vp2 $y_vp2]
-met1_path [list $n_vn2_0 $y_vn2 $vp2 $y_vn2]
+rect metal1 $n_vn2_0 [expr {$y_vn1 - 0.115}] $vp2 [expr {$y_vn1 + 0.025}]
 
 #-----------------------------------------------------------------------------
 # Completion path on N2
