@@ -101,18 +101,41 @@ clamp is gated by the input of the driver of that switch, so it lets go one driv
 before the switch closes. The charge that an opening switch leaves on a rail with one
 long source on otherwise stays there until the next edge, and without clamps the next
 edge at code 14 came 2.8% early at tt. The recovery of VP2 after an edge also coupled
-into VP1 once its clamp had let go, so the VP1 and VN1 lines keep to the supply side of
-their contacts, away from VP2 and VN2. The completion paths take their inverse input
+into VP1 once its clamp had let go, so the VP1 line keeps to the supply side of its
+contacts, away from VP2. The completion paths take their inverse input
 from their own inverter (AB1 = !A1, AB2 = !C1), as on dlcs1_1.
 
-The sources of both CSIs lie in one strip per pair of code bits, VP1, S, VPWR, S, VP2
-for the first bit and the mirror image for the second, with the code inverters at the
-ends. The strip of S3 and S0 is parted at VP2 by a tie column. VP1 and VN1 run in met1 over the source contacts, VP2
-and VN2 on the next tracks inwards. Under each of S2, S1 and S0, which sit over a long
-source gate, VP2 and VN2 drop into li1 along the gate, so the pin keeps three access
-points. B1 crosses the sources in met1 from IV0 on the left to IV2 on the right. The
-cell carries five tie columns, with left edges at 6.44, 17.94, 30.36, 41.86 and
-52.44 um.
+The cell is laid out from left to right as the CSI1 half (completion path, shunt
+capacitors, IV0, pin A, IV1 with the CSI1 clamps, CSI1 switch), the PMOS sources, the
+code pins, the code inverters, the NMOS sources and the CSI2 half. No met1 of the cell
+but the VPWR and VGND rails comes within 0.285 um in x of a pin track, so the router's
+via fits on every point of a strip. The PMOS sources of both CSIs lie in three strips,
+VP1, S0, VPWR for the first and VPWR, S0, VP2, S1, VPWR, S1, VP1 and VP1, S2, VPWR, S2,
+VP2, S3, VPWR, S3, VP1 for the others. The NMOS sources lie in the same order with VN1,
+VN2 and VGND, S3 nearest the inverters. Each code line leaves its pin on a poly lane
+under the strips of the other pins, left to its PMOS gates and right to its inverter,
+and each inverted code reaches its NMOS gates on a poly lane above the NMOS strip. A
+lane passes a tie column between y 0.925 and 1.445 um, and the code lines cross the
+inverters on met1 tracks at y 0.84, 1.52 and 1.86 um.
+
+The wires that pass a pin do so in li1, one above the strip and two below it: VP2, VN1
+and B1 under the code pins, and N1, A1 and B1 under A. VN1 and VP2 cross to the far
+source strip, so their long runs keep off the supply rails, and VP1 has a branch at
+y 0.50 um under 16.8 um of its strip. The rails of the rising edge of X (VP1 and VN2)
+and of the falling edge (VN1 and VP2) then give the same delay at every code. The
+wiring capacitance of each rail and of B1, from `signoff extract`, is listed in the
+following table.
+
+| Net | Before the pin bank (fF) | Now (fF) |
+|---|---|---|
+| VP1 | 6.95 | 9.93 |
+| VN1 | 7.03 | 14.97 |
+| VP2 | 5.65 | 10.47 |
+| VN2 | 6.53 | 5.32 |
+| B1 | 7.52 | 14.36 |
+
+The cell carries nine tie columns, with left edges at 6.44, 14.72, 21.16, 32.66, 46.46,
+60.26, 71.76, 78.20 and 88.78 um.
 
 The schematic was sized with the schematic bench (section 6) before layout, against
 the targets of the specification's dldc4_1_fast and dldc4_1_slow rows at tt. The
@@ -262,22 +285,32 @@ under `build/pins/`. A point is on the grid when it lies on an li1 x track and o
 y track. signoff runs it as the bench `pins` but voids its figure, because the bench
 reads no netlist, so `tests/pins.test` holds the figure to the specification's
 `pin_access` row. The bench gave the access points below, dlcs1_1 at commit ec92e34 and
-dldc4_1 at commit f4c71da, the same in N and FS rows.
+dldc4_1 at the commit of its pin bank, the same in N and FS rows.
 
 | Pin | dlcs1_1 points | dlcs1_1 strip (um) | dldc4_1 points | dldc4_1 strip (um) |
 |---|---|---|---|---|
-| A | 4 | x 15.41, y 0.765 to 1.955 | 3 | x 10.35, y 0.765 to 2.295 |
-| S0 | 4 | x 11.73, y 0.765 to 1.955 | 3 | x 19.55, y 0.765 to 1.955 |
-| S1 | 4 | x 6.67, y 0.765 to 1.955 | 3 | x 35.65, y 0.765 to 1.955 |
-| S2 | 4 | x 3.45, y 0.765 to 1.955 | 3 | x 34.73, y 0.765 to 1.955 |
-| S3 | 6 | x 0.23, y 0.425 to 2.295 | 3 | x 14.03, y 0.765 to 1.955 |
-| X | 6 | x 26.45, y 0.255 to 2.465 | 11 | x 54.97 and 55.89, y 1.285 to 2.465 |
+| A | 4 | x 15.41, y 0.765 to 1.955 | 3 | x 10.35, y 1.105 to 1.955 |
+| S0 | 4 | x 11.73, y 0.765 to 1.955 | 3 | x 40.71, y 1.105 to 1.955 |
+| S1 | 4 | x 6.67, y 0.765 to 1.955 | 3 | x 41.63, y 1.105 to 1.955 |
+| S2 | 4 | x 3.45, y 0.765 to 1.955 | 3 | x 42.55, y 1.105 to 1.955 |
+| S3 | 6 | x 0.23, y 0.425 to 2.295 | 3 | x 43.47, y 1.105 to 1.955 |
+| X | 6 | x 26.45, y 0.255 to 2.465 | 6 | x 92.23, y 0.255 to 2.465 |
 
 On dlcs1_1 the strips of S2, S1 and S0 run over the middle of their long PMOS and NMOS
 source gates. The 0.60 um S3 gate leaves no room beside the strip for the SB poly
 contact, so S3 has its own column at the left edge, and A has its own column before the
-switch pair. On dldc4_1 every signal pin but X is crossed by met1 lines on three of its
-tracks (the virtual rails and B1, or A1, B1 and N1 at A) and keeps the other three.
+switch pair.
+
+A counted point is not yet a routed pin. A via on the strip must clear every met1 of
+the cell at whatever y the router puts it, so `dolay::pins::column_clear FILE` lists each
+met1 rectangle of a LEF, the supply pins excepted, that comes within 0.285 um in x of a
+signal pin's track. It lists none on dldc4_1. On dlcs1_1 it lists the VP and VN lines,
+which cross S2, S1, S0 and A narrowed beside the points (`tests/misses`). The dldc4_1
+recipe calls `strips_alone`, so that Magic writes its LEF with `-pinonly`: each pin is
+its strip and the rest of the net, such as the code lines across the inverters, goes
+into OBS. X is the whole output column of IV3, and the li1 that joins its other column
+abuts it as OBS. The LEF count takes li1 that touches a pin as the pin's own node, as
+OpenROAD does.
 
 ## 8. Build checks
 
