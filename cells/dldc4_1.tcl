@@ -10,15 +10,17 @@ set yn 0.485
 set y_vp1     2.225
 set y_vp2     1.82
 set y_vn1     0.50
-set y_vn2     0.87
 set y_b1      1.195
 set y_a1      0.51
 set y_a1_high 0.85
 set y_n1      1.53
-set y_high    2.225
-set y_far     0.87
-set y_far_n   1.53
-set y_far_p   1.87
+
+# met1 levels of VN1 and VP2 where they cross to the far source strip, clear
+# of the supply rails
+set y_vn1_pmos 0.87
+set y_vn1_nmos 1.53
+set y_vp2_inv  2.225
+set y_vp2_nmos 1.87
 
 # li1 levels of the wires that pass under a pin strip
 set hop_high 2.21
@@ -215,7 +217,7 @@ proc code_inverter {bit x y} {
 # output of the inverter before takes the track over. The code runs in li1
 # from its pad on the track to y_in, the inverted code from the output
 # column at y_out to its pad. Returns the supply column of the inverter.
-proc exchange {bit output track y_in y_out} {
+proc exchange {output track y_in y_out} {
     set drop [expr {$output + 0.34}]
     set rise [expr {$drop + 0.43}]
     set supply [expr {$rise + 0.34}]
@@ -370,8 +372,9 @@ foreach column [list $p_vp2_0 $p_vp2_1] {
     mcon $column $y_vp2 h
 }
 
-# VP1 also runs low across the strip, where it picks up as much capacitance
-# as the VN1 line that crosses to the NMOS sources
+# VP1 runs on at y 0.50 under part of the strip. VN1 and VP2 cross to the
+# far source strip and load the falling edge of X, and this branch gives the
+# rising edge as much, which keeps rise and fall within 1.5% at every code.
 rect locali [expr {$p_vp1_0 - 0.085}] $y_vn1 [expr {$p_vp1_0 + 0.085}] $yp
 mcon $p_vp1_0 $y_vn1 h
 rect metal1 [expr {$p_vp1_0 - 0.145}] 0.43 [expr {$p_vp1_0 + 16.8}] 0.57
@@ -422,8 +425,8 @@ li1_path [list $vp2_in $hop_high $out_edge $hop_high]
 mcon $out_edge $hop_high h
 set vn1_up [expr {$n1 + 0.30}]
 rect metal1 $vp1_clamp [expr {$y_vn1 - 0.115}] [expr {$vn1_up + 0.07}] [expr {$y_vn1 + 0.025}]
-rect metal1 [expr {$vn1_up - 0.07}] [expr {$y_vn1 - 0.115}] [expr {$vn1_up + 0.07}] $y_far
-met1_path [list $vn1_up $y_far $vn1_in $y_far $vn1_in $hop_low]
+rect metal1 [expr {$vn1_up - 0.07}] [expr {$y_vn1 - 0.115}] [expr {$vn1_up + 0.07}] $y_vn1_pmos
+met1_path [list $vn1_up $y_vn1_pmos $vn1_in $y_vn1_pmos $vn1_in $hop_low]
 mcon $vn1_in $hop_low h
 li1_path [list $vn1_in $hop_low $vn1_out $hop_low]
 mcon $vn1_out $hop_low h
@@ -471,11 +474,11 @@ mcon $up_s3 $track_high h
 set x [tie_after [expr {$up_s3 + 0.05}]]
 poly_path [list $p2 1.34 $x 1.34]
 lassign [code_inverter 2 $x 1.34] - out2
-set x [exchange 0 $out2 $track_low 1.18 $hop_low]
+set x [exchange $out2 $track_low 1.18 $hop_low]
 lassign [code_inverter 0 $x 1.18] - out0
-set x [exchange 1 $out0 $track_mid 1.18 $track_high]
+set x [exchange $out0 $track_mid 1.18 $track_high]
 lassign [code_inverter 1 $x 1.18] - out1
-set x [exchange 3 $out1 $track_high 1.52 2.20]
+set x [exchange $out1 $track_high 1.52 2.20]
 lassign [code_inverter 3 $x 1.52] - out3
 
 # met1 tracks across the inverters: each code line ends at the contact of
@@ -526,8 +529,8 @@ foreach column [list $n_vgnd_0 $n_vgnd_1 $n_vgnd_2 $n_vgnd_3 $n_vgnd_4] {
     supply $column 0.42 n
 }
 foreach column [list $n_vn1_0 $n_vn1_1 $n_vn1_2 $n_vn1_3] {
-    rect locali [expr {$column - 0.085}] $yn [expr {$column + 0.085}] $y_far_n
-    mcon $column $y_far_n h
+    rect locali [expr {$column - 0.085}] $yn [expr {$column + 0.085}] $y_vn1_nmos
+    mcon $column $y_vn1_nmos h
 }
 mcon $n_vn1_0 $y_vn1 h
 foreach column [list $n_vn2_0 $n_vn2_1] {
@@ -551,9 +554,9 @@ poly_path [list [expr {$n_vgnd_3 - $reach}] 1.36 [expr {$n_vgnd_4 + $reach}] 1.3
 # rails across the inverters and the NMOS sources
 # VN2 also runs high and in the middle of the strip, to match VP2
 rect metal1 $vn1_out [expr {$y_vn1 - 0.115}] $n_vn1_0 [expr {$y_vn1 + 0.025}]
-rect metal1 $n_vn1_0 [expr {$y_far_n - 0.07}] $n_vn1_3 [expr {$y_far_n + 0.07}]
+rect metal1 $n_vn1_0 [expr {$y_vn1_nmos - 0.07}] $n_vn1_3 [expr {$y_vn1_nmos + 0.07}]
 set vp2_down [expr {$sb1_up + 0.36}]
-met1_path [list $out_edge $y_high $vp2_down $y_high $vp2_down $y_far_p]
+met1_path [list $out_edge $y_vp2_inv $vp2_down $y_vp2_inv $vp2_down $y_vp2_nmos]
 
 #-----------------------------------------------------------------------------
 # IV2 with the clamps of CSI2, CSI2 switch
@@ -565,13 +568,13 @@ set b1_drop [expr {[tie_after $n_vn1_3] + 0.20}]
 polycon $b1_drop 1.30
 mcon $b1_drop $y_b1 h
 rect metal1 $out_edge [expr {$y_b1 - 0.07}] $b1_drop [expr {$y_b1 + 0.07}]
-met1_path [list $vp2_down $y_far_p $b1_drop $y_far_p $b1_drop $y_vp2]
+met1_path [list $vp2_down $y_vp2_nmos $b1_drop $y_vp2_nmos $b1_drop $y_vp2]
 lassign [driver V2 IV2 2 [expr {$b1_drop + 0.60}]] columns gates
 lassign $columns vp2_clamp - c1
 rect poly [expr {$b1_drop - 0.135}] 1.225 [lindex $gates 0] 1.375
 
 # CSI2 switch: VP2 | C1 | N2, with C1 along the channel from the driver to a
-# poly contact before the switch, clear of the VN2 stub
+# poly contact before the switch
 lassign [csi_switch 2 [expr {[lindex $columns end] + 0.80}] $c1 0.45] vp2 n2 gate
 foreach column [list $vp2_clamp $vp2] {
     mcon $column $y_vp2 h

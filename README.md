@@ -38,23 +38,25 @@ a cell is built with:
 ## 3. Cells
 
 The cells drawn so far are listed in the following table. The widths and areas come
-from `make cells` and `signoff run signoff/dolay.toml` at commit f4c71da.
+from `make cells` and `signoff run signoff/dolay.toml`, dlcs1_1 at commit f4c71da and
+dldc4_1 at commit 67e3165.
 
 | Cell | Function | Width (um) | Area (um2) | Sign-off |
 |---|---|---|---|---|
 | dlcs1_1 | one current-starved inverter (CSI) on N1, shunt capacitors, completion path and a restoring inverter | 27.14 | 73.82 | drc, abutment, lvs, pex, lef, original, logic, dlcs1_1_settle, dlcs1_1_near, dlcs1_1_order |
-| dldc4_1 | two CSIs in series (N1 and N2), each with shunt capacitors, completion path and virtual rail clamps, own well ties | 56.58 | 153.90 | drc, abutment, lvs, pex, lef, original, logic, dldc4_1_settle, dldc4_1_slow, dldc4_1_range, dldc4_1_near, dldc4_1_order |
+| dldc4_1 | two CSIs in series (N1 and N2), each with shunt capacitors, completion path and virtual rail clamps, own well ties | 92.92 | 252.74 | drc, abutment, lvs, pex, lef, original, logic, dldc4_1_settle, dldc4_1_slow, dldc4_1_range, dldc4_1_near, dldc4_1_order |
 
 The measured delay range of each drawn cell is listed in the following table, as the
-mean of rise and fall on the extracted cell with the study's driver and load (sweep
-benches of `signoff run signoff/dolay.toml` at commit a59e8df, section 12).
+mean of rise and fall on the extracted cell with the study's driver and load (section
+12), dlcs1_1 from the sweep benches of `signoff run signoff/dolay.toml` at commit a59e8df
+and dldc4_1 from `dolay::sweep` at commit 67e3165.
 
 | Cell | Corner | Fastest code (ns) | Slowest code (ns) | Slowest over fastest |
 |---|---|---|---|---|
 | dlcs1_1 | tt | 1.317 | 9.644 | 7.32 |
 | dlcs1_1 | ss | 2.279 | 16.191 | 7.11 |
-| dldc4_1 | tt | 1.552 | 7.643 | 4.93 |
-| dldc4_1 | ss | 2.716 | 13.778 | 5.07 |
+| dldc4_1 | tt | 1.590 | 6.924 | 4.35 |
+| dldc4_1 | ss | 2.785 | 12.656 | 4.54 |
 
 The pins of the programmable cells are listed in the following table.
 
@@ -121,9 +123,9 @@ inverters on met1 tracks at y 0.84, 1.52 and 1.86 um.
 The wires that pass a pin do so in li1, one above the strip and two below it: VP2, VN1
 and B1 under the code pins, and N1, A1 and B1 under A. VN1 and VP2 cross to the far
 source strip, so their long runs keep off the supply rails, and VP1 has a branch at
-y 0.50 um under 16.8 um of its strip. The rails of the rising edge of X (VP1 and VN2)
-and of the falling edge (VN1 and VP2) then give the same delay at every code. The
-wiring capacitance of each rail and of B1, from `signoff extract`, is listed in the
+y 0.50 um under 16.8 um of its strip. With it the rails of the rising edge of X (VP1
+and VN2) and of the falling edge (VN1 and VP2) keep rise and fall within 1.5% of each
+other at every code at the nominal supply (section 12). The wiring capacitance of each rail and of B1, from `signoff extract`, is listed in the
 following table.
 
 | Net | Before the pin bank (fF) | Now (fF) |
@@ -462,32 +464,57 @@ nominal supply, for rise and fall apart.
 When an edge is late at vnear, the VSDR figures are left out and the bench names the
 late edges. A list of codes without every single-bit code gives no `weight_order`.
 
-signoff ran the sweep benches with the figures in the following table
+signoff ran the sweep benches of dlcs1_1 with the figures in the following table
 (`signoff run signoff/dolay.toml`, commit a59e8df).
 
-| Figure | dlcs1_1 tt | dlcs1_1 ss | dldc4_1 tt | dldc4_1 ss |
-|---|---|---|---|---|
-| tpd_min_ns | 1.3167 | 2.2785 | 1.5517 | 2.7164 |
-| tpd_max_ns | 9.6437 | 16.191 | 7.6429 | 13.778 |
-| range_ratio | 7.3241 | 7.1061 | 4.9255 | 5.0721 |
-| rf_mismatch_pct | 126.87 | 121.76 | 2.0513 | 3.7265 |
-| vsdr_rf_mismatch_pct | 169.45 | 115.72 | 7.3848 | 8.9887 |
-| margin_worst_pct | 1111.4 | 274.59 | 167.45 | 91.063 |
-| margin_avg_pct | 1053.9 | 246.84 | 103.83 | 62.667 |
-| nonmono_steps | 1 | 1 | 2 | 2 |
-| weight_order | 1 | 1 | 1 | 1 |
-| near_ok | 1 | 1 | 1 | 1 |
-| idle_nw | 0.0592 | 0.0616 | 0.1200 | 0.1139 |
-| ept_fj | 105.30 | 81.092 | 180.88 | 141.06 |
+| Figure | dlcs1_1 tt | dlcs1_1 ss |
+|---|---|---|
+| tpd_min_ns | 1.3167 | 2.2785 |
+| tpd_max_ns | 9.6437 | 16.191 |
+| range_ratio | 7.3241 | 7.1061 |
+| rf_mismatch_pct | 126.87 | 121.76 |
+| vsdr_rf_mismatch_pct | 169.45 | 115.72 |
+| margin_worst_pct | 1111.4 | 274.59 |
+| margin_avg_pct | 1053.9 | 246.84 |
+| nonmono_steps | 1 | 1 |
+| weight_order | 1 | 1 |
+| near_ok | 1 | 1 |
+| idle_nw | 0.0592 | 0.0616 |
+| ept_fj | 105.30 | 81.092 |
 
 dlcs1_1 rises through its NMOS sources and falls through its PMOS sources, so its VSDRs
 differ several times over (code 14 at tt: 5.7 on the rise, 69 on the fall). Its falling
-step is 7 to 8. dldc4_1 falls from 3 to 4 and from 7 to 8, and its VSDRs lie 6.0 to 9.0%
-apart at every code, over the 5% of the `dldc4_1_vsdr_rf` row. The fastest code, the
-rise and fall at ss and the VSDR mismatch of dldc4_1 stand in `signoff/pending`. The
-single-bit order holds by 17 ps between codes 1 and 2 at tt and 39 ps at ss. The four
-sweep benches took 6.0 core-minutes together in the CI run on two cores
-(`taskset -c 0,1 bash .ci/run`, commit a59e8df), against 20 in the budget.
+step is 7 to 8. The four sweep benches took 6.0 core-minutes together in the CI run on
+two cores (`taskset -c 0,1 bash .ci/run`, commit a59e8df), against 20 in the budget.
+
+The figures of dldc4_1 are listed in the following table, from the sweep bench at
+commit a59e8df, before the code pin bank, and from `dolay::sweep dldc4_1` on the netlist
+of `signoff extract` at commit 67e3165, after it.
+
+| Figure | tt a59e8df | tt 67e3165 | ss a59e8df | ss 67e3165 |
+|---|---|---|---|---|
+| tpd_min_ns | 1.5517 | 1.5902 | 2.7164 | 2.7847 |
+| tpd_max_ns | 7.6429 | 6.9243 | 13.778 | 12.656 |
+| range_ratio | 4.9255 | 4.3544 | 5.0721 | 4.5448 |
+| rf_mismatch_pct | 2.0513 | 1.4508 | 3.7265 | 1.1980 |
+| vsdr_rf_mismatch_pct | 7.3848 | 11.810 | 8.9887 | 9.5537 |
+| margin_worst_pct | 167.45 | 179.23 | 91.063 | 92.720 |
+| margin_avg_pct | 103.83 | 112.31 | 62.667 | 64.194 |
+| nonmono_steps | 2 | 3 | 2 | 2 |
+| weight_order | 1 | 1 | 1 | 1 |
+| near_ok | 1 | 1 | 1 | 1 |
+| idle_nw | 0.1200 | 0.1200 | 0.1139 | 0.1139 |
+| ept_fj | 180.88 | 195.39 | 141.06 | 152.43 |
+
+The code pin bank parts the PMOS and NMOS sources, so VN1 and VP2 cross the far source
+strip and B1 the whole cell, and the fastest code is 2.5% slower at tt and ss. The
+extra charge that the long rails share into N1 and N2 shortens the long codes, which
+lowers the range. The VP1 branch sets rise and fall equal at the nominal supply, but at
+vnear the PMOS rails weigh more than the NMOS rails, so the VSDRs lie 7.0 to 11.8% apart
+at tt and 5.4 to 9.6% apart at ss. dldc4_1 falls from 3 to 4 and from 7 to 8 at tt and
+ss, and from 11 to 12 at tt. The single-bit order holds by 13 ps between codes 1 and 2
+at tt and 34 ps at ss. The fastest code and the VSDR mismatch of dldc4_1 stand in
+`signoff/pending`.
 
 The sweep is held to decks of its own in `tests/sweep.test`, as listed in the following
 table.
