@@ -346,9 +346,9 @@ mcon $sw1_vp $y_vn1 h
 # PMOS sources of both CSIs
 #-----------------------------------------------------------------------------
 
-# VP1 | S0 | VPWR | tie | VPWR | S0 | VP2 | S1 | VPWR | S1 | VP1 | S2 | VPWR
-# | S2 | VP2 | S3 | VPWR | S3 | VP1, with the code on poly lanes below the
-# strip. S3 is nearest the code pins and takes the top lane.
+# VP1 | S0 | VPWR | tie | VPWR | S0 | VP2 | S1 | VPWR | S1 | VP1 | tie | VP1
+# | S2 | VPWR | S2 | VP2 | S3 | VPWR | S3 | VP1, with the code on poly lanes
+# below the strips. S3 is nearest the code pins and takes the top lane.
 set x [tie_after [expr {$n1 + 0.30}]]
 lassign [strip pfet 0.45 $x $yp {MP1S0 4.80}] first
 set x [tie_after [lindex $first end]]
@@ -418,7 +418,7 @@ foreach {name x y} [list S0 $p0 1.34 S1 $p1 1.70 S2 $p2 1.79 S3 $p3 1.79] {
     polycon $x $y
 }
 
-# rails and B1 under the strips
+# VP1 ends at the last PMOS column; VP2, VN1 and B1 pass under the strips
 met1_path [list $p_vp2_0 $y_vp2 $vp2_in $y_vp2 $vp2_in $hop_high]
 mcon $vp2_in $hop_high h
 li1_path [list $vp2_in $hop_high $out_edge $hop_high]
