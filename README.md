@@ -144,7 +144,8 @@ the targets of the specification's dldc4_1_fast and dldc4_1_slow rows at tt. The
 extracted cell is slower, because the schematic has no wiring and no junction
 capacitance. The delays of both, from the schematic bench and from the settle bench on
 the netlist that `signoff extract` writes, are listed in the following table (commit
-f4c71da).
+f4c71da), with those of the extracted cell after the code pin bank (`dolay::sweep`,
+commit 67e3165).
 
 | Netlist | Corner | Code 0 rise/fall (ns) | Code 7 rise/fall (ns) | Code 14 rise/fall (ns) | Slowest over fastest |
 |---|---|---|---|---|---|
@@ -152,14 +153,16 @@ f4c71da).
 | schematic | ss | 1.702/1.696 | 2.553/2.519 | 10.531/10.421 | 6.16 |
 | extracted | tt | 1.565/1.538 | 2.227/2.216 | 7.564/7.721 | 4.93 |
 | extracted | ss | 2.737/2.696 | 3.872/3.859 | 13.521/14.035 | 5.07 |
+| extracted, pin bank | tt | 1.602/1.579 | 2.242/2.233 | 6.927/6.921 | 4.35 |
+| extracted, pin bank | ss | 2.801/2.768 | 3.915/3.917 | 12.652/12.660 | 4.54 |
 
-The extracted code 0 is 1.55 ns at tt, over the 1.0 ns of the specification's
+The extracted code 0 is 1.59 ns at tt, over the 1.0 ns of the specification's
 dldc4_1_fast row, and the sweep bench measures it so (section 12). The PMOS sources at
-0.45 um, the minimum switches and the junction and wiring capacitance of N1, N2 and the
-virtual rails set that delay. On the extracted cell the single-bit steps are ordered
+0.45 um, the minimum switches and the junction and wiring capacitance of N1, N2, B1 and
+the virtual rails set that delay. On the extracted cell the single-bit steps are ordered
 S3 > S2 > S1 > S0 > 0 at tt and ss, and the steps from code 3 to 4 and from 7 to 8
-lower the delay. Rise and fall lie within 2.05% of each other at every code at tt,
-and 3.73% apart at code 14 at ss.
+lower the delay, at tt also the step from 11 to 12. Rise and fall lie within 1.45% of
+each other at every code at tt and within 1.20% at ss.
 
 Two planted faults change the layout recipe alone, and `lvs` catches both. Two more
 change layout and schematic alike and are caught by the sweep (section 12).
