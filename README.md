@@ -38,23 +38,25 @@ a cell is built with:
 ## 3. Cells
 
 The cells drawn so far are listed in the following table. The widths and areas come
-from `make cells` and `signoff run signoff/dolay.toml` at commit f4c71da.
+from `make cells` and `signoff run signoff/dolay.toml`, dlcs1_1 at commit f4c71da and
+dldc4_1 at commit 67e3165.
 
 | Cell | Function | Width (um) | Area (um2) | Sign-off |
 |---|---|---|---|---|
 | dlcs1_1 | one current-starved inverter (CSI) on N1, shunt capacitors, completion path and a restoring inverter | 27.14 | 73.82 | drc, abutment, lvs, pex, lef, original, logic, dlcs1_1_settle, dlcs1_1_near, dlcs1_1_order |
-| dldc4_1 | two CSIs in series (N1 and N2), each with shunt capacitors, completion path and virtual rail clamps, own well ties | 56.58 | 153.90 | drc, abutment, lvs, pex, lef, original, logic, dldc4_1_settle, dldc4_1_slow, dldc4_1_range, dldc4_1_near, dldc4_1_order |
+| dldc4_1 | two CSIs in series (N1 and N2), each with shunt capacitors, completion path and virtual rail clamps, own well ties | 92.92 | 252.74 | drc, abutment, lvs, pex, lef, original, logic, dldc4_1_settle, dldc4_1_slow, dldc4_1_range, dldc4_1_near, dldc4_1_order |
 
 The measured delay range of each drawn cell is listed in the following table, as the
-mean of rise and fall on the extracted cell with the study's driver and load (sweep
-benches of `signoff run signoff/dolay.toml` at commit a59e8df, section 12).
+mean of rise and fall on the extracted cell with the study's driver and load (section
+12), dlcs1_1 from the sweep benches of `signoff run signoff/dolay.toml` at commit a59e8df
+and dldc4_1 from `dolay::sweep` at commit 67e3165.
 
 | Cell | Corner | Fastest code (ns) | Slowest code (ns) | Slowest over fastest |
 |---|---|---|---|---|
 | dlcs1_1 | tt | 1.317 | 9.644 | 7.32 |
 | dlcs1_1 | ss | 2.279 | 16.191 | 7.11 |
-| dldc4_1 | tt | 1.552 | 7.643 | 4.93 |
-| dldc4_1 | ss | 2.716 | 13.778 | 5.07 |
+| dldc4_1 | tt | 1.590 | 6.924 | 4.35 |
+| dldc4_1 | ss | 2.785 | 12.656 | 4.54 |
 
 The pins of the programmable cells are listed in the following table.
 
@@ -101,25 +103,49 @@ clamp is gated by the input of the driver of that switch, so it lets go one driv
 before the switch closes. The charge that an opening switch leaves on a rail with one
 long source on otherwise stays there until the next edge, and without clamps the next
 edge at code 14 came 2.8% early at tt. The recovery of VP2 after an edge also coupled
-into VP1 once its clamp had let go, so the VP1 and VN1 lines keep to the supply side of
-their contacts, away from VP2 and VN2. The completion paths take their inverse input
+into VP1 once its clamp had let go, so the VP1 line keeps to the supply side of its
+contacts, away from VP2. The completion paths take their inverse input
 from their own inverter (AB1 = !A1, AB2 = !C1), as on dlcs1_1.
 
-The sources of both CSIs lie in one strip per pair of code bits, VP1, S, VPWR, S, VP2
-for the first bit and the mirror image for the second, with the code inverters at the
-ends. The strip of S3 and S0 is parted at VP2 by a tie column. VP1 and VN1 run in met1 over the source contacts, VP2
-and VN2 on the next tracks inwards. Under each of S2, S1 and S0, which sit over a long
-source gate, VP2 and VN2 drop into li1 along the gate, so the pin keeps three access
-points. B1 crosses the sources in met1 from IV0 on the left to IV2 on the right. The
-cell carries five tie columns, with left edges at 6.44, 17.94, 30.36, 41.86 and
-52.44 um.
+The cell is laid out from left to right as the CSI1 half (completion path, shunt
+capacitors, IV0, pin A, IV1 with the CSI1 clamps, CSI1 switch), the PMOS sources, the
+code pins, the code inverters, the NMOS sources and the CSI2 half. No met1 of the cell
+but the VPWR and VGND rails comes within 0.285 um in x of a pin track, so the router's
+via fits on every point of a strip. The PMOS sources of both CSIs lie in three strips,
+VP1, S0, VPWR for the first and VPWR, S0, VP2, S1, VPWR, S1, VP1 and VP1, S2, VPWR, S2,
+VP2, S3, VPWR, S3, VP1 for the others. The NMOS sources lie in the same order with VN1,
+VN2 and VGND, S3 nearest the inverters. Each code line leaves its pin on a poly lane
+under the strips of the other pins, left to its PMOS gates and right to its inverter,
+and each inverted code reaches its NMOS gates on a poly lane above the NMOS strip. A
+lane passes a tie column between y 0.925 and 1.445 um, and the code lines cross the
+inverters on met1 tracks at y 0.84, 1.52 and 1.86 um.
+
+The wires that pass a pin do so in li1, one above the strip and two below it: VP2, VN1
+and B1 under the code pins, and N1, A1 and B1 under A. VN1 and VP2 cross to the far
+source strip, so their long runs keep off the supply rails, and VP1 has a branch at
+y 0.50 um under 16.8 um of its strip. With it the rails of the rising edge of X (VP1
+and VN2) and of the falling edge (VN1 and VP2) keep rise and fall within 1.5% of each
+other at every code at the nominal supply (section 12). The wiring capacitance of each rail and of B1, from `signoff extract`, is listed in the
+following table.
+
+| Net | Before the pin bank (fF) | Now (fF) |
+|---|---|---|
+| VP1 | 6.95 | 9.93 |
+| VN1 | 7.03 | 14.97 |
+| VP2 | 5.65 | 10.47 |
+| VN2 | 6.53 | 5.32 |
+| B1 | 7.52 | 14.36 |
+
+The cell carries nine tie columns, with left edges at 6.44, 14.72, 21.16, 32.66, 46.46,
+60.26, 71.76, 78.20 and 88.78 um.
 
 The schematic was sized with the schematic bench (section 6) before layout, against
 the targets of the specification's dldc4_1_fast and dldc4_1_slow rows at tt. The
 extracted cell is slower, because the schematic has no wiring and no junction
 capacitance. The delays of both, from the schematic bench and from the settle bench on
 the netlist that `signoff extract` writes, are listed in the following table (commit
-f4c71da).
+f4c71da), with those of the extracted cell after the code pin bank (`dolay::sweep`,
+commit 67e3165).
 
 | Netlist | Corner | Code 0 rise/fall (ns) | Code 7 rise/fall (ns) | Code 14 rise/fall (ns) | Slowest over fastest |
 |---|---|---|---|---|---|
@@ -127,14 +153,16 @@ f4c71da).
 | schematic | ss | 1.702/1.696 | 2.553/2.519 | 10.531/10.421 | 6.16 |
 | extracted | tt | 1.565/1.538 | 2.227/2.216 | 7.564/7.721 | 4.93 |
 | extracted | ss | 2.737/2.696 | 3.872/3.859 | 13.521/14.035 | 5.07 |
+| extracted, pin bank | tt | 1.602/1.579 | 2.242/2.233 | 6.927/6.921 | 4.35 |
+| extracted, pin bank | ss | 2.801/2.768 | 3.915/3.917 | 12.652/12.660 | 4.54 |
 
-The extracted code 0 is 1.55 ns at tt, over the 1.0 ns of the specification's
+The extracted code 0 is 1.59 ns at tt, over the 1.0 ns of the specification's
 dldc4_1_fast row, and the sweep bench measures it so (section 12). The PMOS sources at
-0.45 um, the minimum switches and the junction and wiring capacitance of N1, N2 and the
-virtual rails set that delay. On the extracted cell the single-bit steps are ordered
+0.45 um, the minimum switches and the junction and wiring capacitance of N1, N2, B1 and
+the virtual rails set that delay. On the extracted cell the single-bit steps are ordered
 S3 > S2 > S1 > S0 > 0 at tt and ss, and the steps from code 3 to 4 and from 7 to 8
-lower the delay. Rise and fall lie within 2.05% of each other at every code at tt,
-and 3.73% apart at code 14 at ss.
+lower the delay, at tt also the step from 11 to 12. Rise and fall lie within 1.45% of
+each other at every code at tt and within 1.20% at ss.
 
 Two planted faults change the layout recipe alone, and `lvs` catches both. Two more
 change layout and schematic alike and are caught by the sweep (section 12).
@@ -262,22 +290,32 @@ under `build/pins/`. A point is on the grid when it lies on an li1 x track and o
 y track. signoff runs it as the bench `pins` but voids its figure, because the bench
 reads no netlist, so `tests/pins.test` holds the figure to the specification's
 `pin_access` row. The bench gave the access points below, dlcs1_1 at commit ec92e34 and
-dldc4_1 at commit f4c71da, the same in N and FS rows.
+dldc4_1 at the commit of its pin bank, the same in N and FS rows.
 
 | Pin | dlcs1_1 points | dlcs1_1 strip (um) | dldc4_1 points | dldc4_1 strip (um) |
 |---|---|---|---|---|
-| A | 4 | x 15.41, y 0.765 to 1.955 | 3 | x 10.35, y 0.765 to 2.295 |
-| S0 | 4 | x 11.73, y 0.765 to 1.955 | 3 | x 19.55, y 0.765 to 1.955 |
-| S1 | 4 | x 6.67, y 0.765 to 1.955 | 3 | x 35.65, y 0.765 to 1.955 |
-| S2 | 4 | x 3.45, y 0.765 to 1.955 | 3 | x 34.73, y 0.765 to 1.955 |
-| S3 | 6 | x 0.23, y 0.425 to 2.295 | 3 | x 14.03, y 0.765 to 1.955 |
-| X | 6 | x 26.45, y 0.255 to 2.465 | 11 | x 54.97 and 55.89, y 1.285 to 2.465 |
+| A | 4 | x 15.41, y 0.765 to 1.955 | 3 | x 10.35, y 1.105 to 1.955 |
+| S0 | 4 | x 11.73, y 0.765 to 1.955 | 3 | x 40.71, y 1.105 to 1.955 |
+| S1 | 4 | x 6.67, y 0.765 to 1.955 | 3 | x 41.63, y 1.105 to 1.955 |
+| S2 | 4 | x 3.45, y 0.765 to 1.955 | 3 | x 42.55, y 1.105 to 1.955 |
+| S3 | 6 | x 0.23, y 0.425 to 2.295 | 3 | x 43.47, y 1.105 to 1.955 |
+| X | 6 | x 26.45, y 0.255 to 2.465 | 6 | x 92.23, y 0.255 to 2.465 |
 
 On dlcs1_1 the strips of S2, S1 and S0 run over the middle of their long PMOS and NMOS
 source gates. The 0.60 um S3 gate leaves no room beside the strip for the SB poly
 contact, so S3 has its own column at the left edge, and A has its own column before the
-switch pair. On dldc4_1 every signal pin but X is crossed by met1 lines on three of its
-tracks (the virtual rails and B1, or A1, B1 and N1 at A) and keeps the other three.
+switch pair.
+
+A counted point is not yet a routed pin. A via on the strip must clear every met1 of
+the cell at whatever y the router puts it, so `dolay::pins::column_clear FILE` lists each
+met1 rectangle of a LEF, the supply pins excepted, that comes within 0.285 um in x of a
+signal pin's track. It lists none on dldc4_1. On dlcs1_1 it lists the VP and VN lines,
+which cross S2, S1, S0 and A narrowed beside the points (`tests/misses`). The dldc4_1
+recipe calls `strips_alone`, so that Magic writes its LEF with `-pinonly`: each pin is
+its strip and the rest of the net, such as the code lines across the inverters, goes
+into OBS. X is the whole output column of IV3, and the li1 that joins its other column
+abuts it as OBS. The LEF count takes li1 that touches a pin as the pin's own node, as
+OpenROAD does.
 
 ## 8. Build checks
 
@@ -429,32 +467,57 @@ nominal supply, for rise and fall apart.
 When an edge is late at vnear, the VSDR figures are left out and the bench names the
 late edges. A list of codes without every single-bit code gives no `weight_order`.
 
-signoff ran the sweep benches with the figures in the following table
+signoff ran the sweep benches of dlcs1_1 with the figures in the following table
 (`signoff run signoff/dolay.toml`, commit a59e8df).
 
-| Figure | dlcs1_1 tt | dlcs1_1 ss | dldc4_1 tt | dldc4_1 ss |
-|---|---|---|---|---|
-| tpd_min_ns | 1.3167 | 2.2785 | 1.5517 | 2.7164 |
-| tpd_max_ns | 9.6437 | 16.191 | 7.6429 | 13.778 |
-| range_ratio | 7.3241 | 7.1061 | 4.9255 | 5.0721 |
-| rf_mismatch_pct | 126.87 | 121.76 | 2.0513 | 3.7265 |
-| vsdr_rf_mismatch_pct | 169.45 | 115.72 | 7.3848 | 8.9887 |
-| margin_worst_pct | 1111.4 | 274.59 | 167.45 | 91.063 |
-| margin_avg_pct | 1053.9 | 246.84 | 103.83 | 62.667 |
-| nonmono_steps | 1 | 1 | 2 | 2 |
-| weight_order | 1 | 1 | 1 | 1 |
-| near_ok | 1 | 1 | 1 | 1 |
-| idle_nw | 0.0592 | 0.0616 | 0.1200 | 0.1139 |
-| ept_fj | 105.30 | 81.092 | 180.88 | 141.06 |
+| Figure | dlcs1_1 tt | dlcs1_1 ss |
+|---|---|---|
+| tpd_min_ns | 1.3167 | 2.2785 |
+| tpd_max_ns | 9.6437 | 16.191 |
+| range_ratio | 7.3241 | 7.1061 |
+| rf_mismatch_pct | 126.87 | 121.76 |
+| vsdr_rf_mismatch_pct | 169.45 | 115.72 |
+| margin_worst_pct | 1111.4 | 274.59 |
+| margin_avg_pct | 1053.9 | 246.84 |
+| nonmono_steps | 1 | 1 |
+| weight_order | 1 | 1 |
+| near_ok | 1 | 1 |
+| idle_nw | 0.0592 | 0.0616 |
+| ept_fj | 105.30 | 81.092 |
 
 dlcs1_1 rises through its NMOS sources and falls through its PMOS sources, so its VSDRs
 differ several times over (code 14 at tt: 5.7 on the rise, 69 on the fall). Its falling
-step is 7 to 8. dldc4_1 falls from 3 to 4 and from 7 to 8, and its VSDRs lie 6.0 to 9.0%
-apart at every code, over the 5% of the `dldc4_1_vsdr_rf` row. The fastest code, the
-rise and fall at ss and the VSDR mismatch of dldc4_1 stand in `signoff/pending`. The
-single-bit order holds by 17 ps between codes 1 and 2 at tt and 39 ps at ss. The four
-sweep benches took 6.0 core-minutes together in the CI run on two cores
-(`taskset -c 0,1 bash .ci/run`, commit a59e8df), against 20 in the budget.
+step is 7 to 8. The four sweep benches took 6.0 core-minutes together in the CI run on
+two cores (`taskset -c 0,1 bash .ci/run`, commit a59e8df), against 20 in the budget.
+
+The figures of dldc4_1 are listed in the following table, from the sweep bench at
+commit a59e8df, before the code pin bank, and from `dolay::sweep dldc4_1` on the netlist
+of `signoff extract` at commit 67e3165, after it.
+
+| Figure | tt a59e8df | tt 67e3165 | ss a59e8df | ss 67e3165 |
+|---|---|---|---|---|
+| tpd_min_ns | 1.5517 | 1.5902 | 2.7164 | 2.7847 |
+| tpd_max_ns | 7.6429 | 6.9243 | 13.778 | 12.656 |
+| range_ratio | 4.9255 | 4.3544 | 5.0721 | 4.5448 |
+| rf_mismatch_pct | 2.0513 | 1.4508 | 3.7265 | 1.1980 |
+| vsdr_rf_mismatch_pct | 7.3848 | 11.810 | 8.9887 | 9.5537 |
+| margin_worst_pct | 167.45 | 179.23 | 91.063 | 92.720 |
+| margin_avg_pct | 103.83 | 112.31 | 62.667 | 64.194 |
+| nonmono_steps | 2 | 3 | 2 | 2 |
+| weight_order | 1 | 1 | 1 | 1 |
+| near_ok | 1 | 1 | 1 | 1 |
+| idle_nw | 0.1200 | 0.1200 | 0.1139 | 0.1139 |
+| ept_fj | 180.88 | 195.39 | 141.06 | 152.43 |
+
+The code pin bank parts the PMOS and NMOS sources, so VN1 and VP2 cross the far source
+strip and B1 the whole cell, and the fastest code is 2.5% slower at tt and ss. The
+extra charge that the long rails share into N1 and N2 shortens the long codes, which
+lowers the range. The VP1 branch sets rise and fall equal at the nominal supply, but at
+vnear the PMOS rails weigh more than the NMOS rails, so the VSDRs lie 7.0 to 11.8% apart
+at tt and 5.4 to 9.6% apart at ss. dldc4_1 falls from 3 to 4 and from 7 to 8 at tt and
+ss, and from 11 to 12 at tt. The single-bit order holds by 13 ps between codes 1 and 2
+at tt and 34 ps at ss. The fastest code and the VSDR mismatch of dldc4_1 stand in
+`signoff/pending`.
 
 The sweep is held to decks of its own in `tests/sweep.test`, as listed in the following
 table.
