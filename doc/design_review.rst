@@ -35,9 +35,11 @@ not exist yet says so, and its item stands in ``signoff/pending``.
        (build-CELL-2: each drawn cell's LEF width against the budget or its ties, read
        from its .mag; dlcs1_1 is 27.14 um, the whole budget; build-tied-1 builds a
        29.90 um cell with four ties; build-tiegap-1 and build-wide-1 fail). dldc4_1 is
-       56.58 um with five ties (build-dldc4_1-3: over the tapless budget, within its
-       ties, and one site wider than its last tie reaches fails). The routed block does
-       not exist yet.
+       92.92 um with nine ties (build-dldc4_1-3: over the tapless budget, within its
+       ties, and one site wider than its last tie reaches fails). In the routed block
+       (``make block``) both dldc4_1 are placed FIRM before ``tapcell`` and a tap is
+       added beside each (section 7, finding 17), and signoff's ``routed`` check passes
+       the block's DRC in Magic's full rules.
    * - 2
      - CI can't finish within 60 minutes on two cores when ``make`` alone takes the hour.
      - high
@@ -107,15 +109,21 @@ not exist yet says so, and its item stands in ``signoff/pending``.
        1.5% at code 0 before layout.
      - ``benches/schematic.tcl dldc4_1`` gives 0.92% at tt and 0.35% at ss at code 0,
        and at most 2.18% over every code at tt. On the extracted cell the completion
-       holds offset the load of B1 (section 6, row 5). The sweep bench gives
-       ``dldc4_1_rf`` 2.05% at tt and 3.73% at ss (code 14), so the row stands in
-       ``signoff/pending`` for the halves issue.
+       holds offset the load of B1 (section 6, row 5). The sweep bench gave
+       ``dldc4_1_rf`` 2.05% at tt and 3.73% at ss (code 14) on the first layout
+       (commit a59e8df). With the code pin bank and its VP1 branch it gives 1.45% at
+       tt and 1.20% at ss (commit e1e97fe), and the row passes.
    * - 11
      - With the platform's placement density the pipeline stops in global placement, and
        resizing can end below 65% utilisation.
      - medium
-     - ``CORE_UTILIZATION`` 68 and ``PLACE_DENSITY`` about 0.75.
-     - Not built yet (plan:block:pipeline).
+     - ``CORE_UTILIZATION`` 68 and ``PLACE_DENSITY`` about 0.75, then ``DIE_AREA``
+       and ``CORE_AREA`` from the synthesised area at 68% (section 7, finding 14).
+     - ``make block`` gives a utilisation of 77.25% at commit e1e97fe
+       (``benches/block.tcl``). signoff voids the bench's figure because it reads no
+       netlist, so ``tests/block.test`` (block-spec-1) holds it to the row, which
+       stands in ``signoff/pending`` as a tool item. The core's sizing is worked by
+       hand in block-floorplan-1 and 2.
 
 2. Cases of the second review
 =============================
@@ -356,7 +364,8 @@ findings are listed below.
        of its switch, so it lets go before the switch closes. The recovery of VP2
        still coupled into VP1 (2.07 fF) after its clamp let go, so the VP1 and VN1
        lines keep to the supply side of their contacts and VP2 sits lower. The figure
-       fell to 1.00% at tt and 1.73% at ss.
+       fell to 1.00% at tt and 1.73% at ss, and is 1.02% and 1.47% with the code pin
+       bank (commit e1e97fe).
      - ``signoff run`` (row ``dldc4_1_settle``).
    * - 5
      - The net that crosses the sources from the left to the right half couples into
@@ -369,7 +378,9 @@ findings are listed below.
        lie within 2.05% at every code at tt, and 3.73% apart at code 14 at ss, over the
        3% of the rf row.
      - The sweep bench of ``signoff run`` (``rf_mismatch_pct`` 2.05% at tt and 3.73%
-       at ss); the row ``dldc4_1_rf`` stands in ``signoff/pending``.
+       at ss at commit a59e8df). The code pin bank (section 7, finding 18) moved B1
+       and the rails, and at commit e1e97fe the row ``dldc4_1_rf`` passes with 1.45%
+       and 1.20%.
 
 The trade-off between the fast row and the order on the draft schematic is listed in
 the following table. The draft fed the completion gates from A and B1 directly and had
@@ -443,3 +454,69 @@ tt on copies of the draft CDL, which are not committed. A first sketch, with a
      - 7.821
      - +2.7
      - 3-4 -85, 7-8 -264, 11-12 -61
+
+7. Findings of the block review
+===============================
+
+A review of the changes after the first cell raised findings 12 to 23. Those that the
+routed pipeline answers are listed below with the run or test that covers each. The
+block is built by ``make block`` (README section 13), and signoff's ``routed`` check
+holds its GDS to DRC and LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Case
+     - Fix
+     - Test or run
+   * - 14
+     - ORFS refuses ``CORE_UTILIZATION`` together with ``DIE_AREA`` and ``CORE_AREA``,
+       reads no ``DONT_TOUCH`` variable, and its floorplan and placement would buffer,
+       resize or remove the dolay cells. A do-not-touch mark set before ``pdngen``
+       leaves their supplies on no net.
+     - ``DIE_AREA`` and ``CORE_AREA`` alone, written to ``build/block/floorplan.mk``
+       from the synthesised area at 68%. The mark is set in ``PRE_FLOORPLAN_TCL``,
+       lifted in ``PRE_PDN_TCL`` and set again in ``POST_PDN_TCL``, and the dolay
+       cells are in ``DONT_USE_CELLS``.
+     - The block's LVS in ``routed`` (2,620 devices matched at commit e1e97fe, every
+       supply pin on its net). ``tests/block.test`` block-floorplan-1 to 6 and
+       block-synth-1 to 5.
+   * - 17
+     - With the platform's taps every 27.60 um, a dldc4_1 can't be legalised, and
+       placed first it leaves rows without a tap beside it.
+     - Wide cells are placed FIRM before ``tapcell``, spread over the rows and centred,
+       and ``block/tapcell.tcl`` adds a tap against each side where no tap of the row
+       lies within 14 um and the site is free. The block at commit e1e97fe took 4.
+     - ``tests/block.test`` block-taps-* (a cell at the row's end, one site from the
+       core edge, two that abut, taps 13.80 and 14.26 um away on both sides, 14.00 and
+       14.01 um in both orders, taps in another row). The reach is judged by
+       ``routed`` (finding 22).
+   * - 18
+     - A counted access point is not a routed pin. Cell met1 across the S0 column of
+       dldc4_1 left 5 met1 violations in a block probe, and 3 to 4 in the first
+       ``make block`` runs.
+     - dldc4_1 was redrawn with its code pins in a bank between the PMOS and the NMOS
+       sources, so no cell met1 but the rails comes within 0.285 um in x of a pin
+       track. The cell grew from 56.58 to 92.92 um.
+     - ``make block``: 0 violations after 4 iterations, and every dolay pin of the
+       routed block has the same on-grid points as the pins bench for its master and
+       orientation (``block/access.tcl``, block-access-1 to 6). ``routed`` passes DRC
+       and LVS. ``dolay::pins::column_clear`` lists any met1 on a pin column
+       (``tests/pins.test``); dlcs1_1, whose narrowed virtual rails cross S2, S1, S0
+       and A, is its listed miss pins-column-9, and it routes clean in the block.
+   * - 22
+     - A reach check of the block's own would judge what signoff judges.
+     - The tap step keeps its tests and writes no verdict on the reach.
+     - ``routed`` runs Magic with ``drc style drc(full)``, whose rules hold LU.2 and
+       LU.3 (sky130A.tech). A probe block built with no taps at all failed ``routed``
+       with 1,500 LU.2 and 1,631 LU.3 markers, so no tool item is needed.
+   * - 23
+     - With met1 barred from a pin column, a three-track strip leaves li1 for one wire
+       above it and one or two below, and more nets than that cross the source region
+       of dldc4_1.
+     - Pin strips of exactly three tracks (y 1.105 to 1.955 um). In the pin bank VP2
+       passes above the strips in li1 and VN1 and B1 below, and the code lines pass
+       under the other strips in poly. N1, A1 and B1 pass under A in li1.
+     - The routed block, with every pin of every drawn cell connected.

@@ -43,6 +43,7 @@ proc project {name lefs cells} {
     }
     file copy [file join $root benches pins.tcl] [file join $folder benches]
     file copy [file join $root tcl pins.tcl] [file join $folder tcl]
+    file copy [file join $root tcl access.tcl] [file join $folder tcl]
     foreach lef $lefs {
         file copy $lef [file join $folder lef]
     }

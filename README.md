@@ -11,18 +11,19 @@ The main job builds every drawn cell and its views under `build/`:
 
     make
 
-The tests run the package's own tests, rebuild every drawn cell from source, run the
-sign-off and print the open items:
+The tests rebuild every drawn cell from source and the routed block, run the package's
+own tests and the sign-off, and print the open items:
 
     make test
 
-`.ci/run` installs what it uses and calls `make test`. `make views` copies the freshly
-built LEF files into the committed `lef/`. `make sweep` extracts every drawn cell with
+`.ci/run` installs what it uses and calls `make test`, which also builds the routed
+block of section 13 with `make block` before the sign-off. `make views` copies the
+freshly built LEF files into the committed `lef/`. `make sweep` extracts every drawn cell with
 `signoff extract` and runs the code sweep of section 12 on it at tt and ss.
 
 ## 2. Tools
 
-The project needs Magic 8.3, ngspice 45, OpenROAD, GNU make, tclsh with tcllib, the
+The project needs Magic 8.3, ngspice 45, OpenROAD, Yosys, KLayout, GNU make, tclsh with tcllib, the
 sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` and the
 machine's `signoff` command. `signoff` is the project's sign-off. Only a run whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in
@@ -39,7 +40,7 @@ a cell is built with:
 
 The cells drawn so far are listed in the following table. The widths and areas come
 from `make cells` and `signoff run signoff/dolay.toml`, dlcs1_1 at commit f4c71da and
-dldc4_1 at commit 67e3165.
+dldc4_1 at commit e1e97fe.
 
 | Cell | Function | Width (um) | Area (um2) | Sign-off |
 |---|---|---|---|---|
@@ -48,8 +49,8 @@ dldc4_1 at commit 67e3165.
 
 The measured delay range of each drawn cell is listed in the following table, as the
 mean of rise and fall on the extracted cell with the study's driver and load (section
-12), dlcs1_1 from the sweep benches of `signoff run signoff/dolay.toml` at commit a59e8df
-and dldc4_1 from `dolay::sweep` at commit 67e3165.
+12), from the sweep benches of `signoff run signoff/dolay.toml`, dlcs1_1 at commit
+a59e8df and dldc4_1 at commit e1e97fe.
 
 | Cell | Corner | Fastest code (ns) | Slowest code (ns) | Slowest over fastest |
 |---|---|---|---|---|
@@ -144,8 +145,8 @@ the targets of the specification's dldc4_1_fast and dldc4_1_slow rows at tt. The
 extracted cell is slower, because the schematic has no wiring and no junction
 capacitance. The delays of both, from the schematic bench and from the settle bench on
 the netlist that `signoff extract` writes, are listed in the following table (commit
-f4c71da), with those of the extracted cell after the code pin bank (`dolay::sweep`,
-commit 67e3165).
+f4c71da), with those of the extracted cell after the code pin bank (settle bench of
+`signoff run`, commit e1e97fe).
 
 | Netlist | Corner | Code 0 rise/fall (ns) | Code 7 rise/fall (ns) | Code 14 rise/fall (ns) | Slowest over fastest |
 |---|---|---|---|---|---|
@@ -209,14 +210,14 @@ figure to at most 2% at tt and ss:
     tclsh benches/settle.tcl dlcs1_1
 
 The bench gave the figures below (`signoff run signoff/dolay.toml`, dlcs1_1 at commit
-ec92e34, dldc4_1 at commit f4c71da).
+ec92e34, dldc4_1 at commit e1e97fe with its code pin bank).
 
 | Cell | Corner | settle_short_pct | Worst code and order | Code 0 rise/fall (ns) | Code 7 rise/fall (ns) | Code 14 rise/fall (ns) |
 |---|---|---|---|---|---|---|
 | dlcs1_1 | tt | 0.099 | 8, fall-first | 0.717/1.917 | 0.986/2.963 | 3.526/15.761 |
 | dlcs1_1 | ss | 0.156 | 8, fall-first | 1.260/3.297 | 1.769/4.970 | 6.334/26.048 |
-| dldc4_1 | tt | 1.000 | 14, fall-first | 1.565/1.538 | 2.227/2.216 | 7.564/7.721 |
-| dldc4_1 | ss | 1.727 | 14, fall-first | 2.737/2.696 | 3.872/3.859 | 13.521/14.035 |
+| dldc4_1 | tt | 1.015 | 14, fall-first | 1.602/1.579 | 2.242/2.233 | 6.927/6.921 |
+| dldc4_1 | ss | 1.465 | 14, fall-first | 2.801/2.768 | 3.915/3.917 | 12.652/12.660 |
 
 The fault `weak_hold_gate` (`tests/faults/weak_hold_gate.patch`) draws the NMOS of the
 A inverter and of the G decoder at 0.42 um in both layout and schematic. drc and lvs
@@ -290,7 +291,7 @@ under `build/pins/`. A point is on the grid when it lies on an li1 x track and o
 y track. signoff runs it as the bench `pins` but voids its figure, because the bench
 reads no netlist, so `tests/pins.test` holds the figure to the specification's
 `pin_access` row. The bench gave the access points below, dlcs1_1 at commit ec92e34 and
-dldc4_1 at the commit of its pin bank, the same in N and FS rows.
+dldc4_1 at commit e1e97fe, the same in N and FS rows.
 
 | Pin | dlcs1_1 points | dlcs1_1 strip (um) | dldc4_1 points | dldc4_1 strip (um) |
 |---|---|---|---|---|
@@ -490,11 +491,11 @@ differ several times over (code 14 at tt: 5.7 on the rise, 69 on the fall). Its 
 step is 7 to 8. The four sweep benches took 6.0 core-minutes together in the CI run on
 two cores (`taskset -c 0,1 bash .ci/run`, commit a59e8df), against 20 in the budget.
 
-The figures of dldc4_1 are listed in the following table, from the sweep bench at
-commit a59e8df, before the code pin bank, and from `dolay::sweep dldc4_1` on the netlist
-of `signoff extract` at commit 67e3165, after it.
+The figures of dldc4_1 are listed in the following table, from the sweep bench of
+`signoff run` at commit a59e8df, before the code pin bank, and at commit e1e97fe, after
+it.
 
-| Figure | tt a59e8df | tt 67e3165 | ss a59e8df | ss 67e3165 |
+| Figure | tt a59e8df | tt e1e97fe | ss a59e8df | ss e1e97fe |
 |---|---|---|---|---|
 | tpd_min_ns | 1.5517 | 1.5902 | 2.7164 | 2.7847 |
 | tpd_max_ns | 7.6429 | 6.9243 | 13.778 | 12.656 |
@@ -538,7 +539,87 @@ and the `dldc4_1_order` row of the sweep fails.
 | swap_code_both | `tests/faults/swap_code_both.patch` | spec:dldc4_1_order |
 | short_source_both | `tests/faults/short_source_both.patch` | spec:dldc4_1_order |
 
-## 13. Open items
+## 13. Block
+
+The library's routability is shown by a four-stage 2-phase bundled-data pipeline,
+`block/pipeline.v`, placed and routed by OpenROAD-flow-scripts on the sky130hd platform.
+Each stage adds the two bytes that it receives in an 8-bit adder of hd cells and latches
+the sum and the first byte in hd `dlxtp_1` latches. A MOUSETRAP controller (an hd
+`dlrtp_1` latch and an `xnor2_1`) opens and closes the latches, and a dolay cell on its
+request covers the adder. The stages hold the cells listed in the following table.
+
+| Stage | Cell | Code port |
+|---|---|---|
+| 1 | dldc4_1, in place of dlm4_1 until it is drawn | `code1` |
+| 2 | dldc4_1 | `code2` |
+| 3 | dlcs1_1, in place of dlcm4_1 until it is drawn | `code3` |
+| 4 | dlcs1_1 | `code4` |
+
+The block is built with:
+
+    make block
+
+It synthesises the RTL, sizes the core from the synthesised area and runs the rest of
+the flow under `build/block/`. The steps that depart from the platform's defaults are
+listed below.
+
+- The dolay cells enter synthesis as black boxes (`SYNTH_BLACKBOXES`), because their
+  functional models would otherwise be flattened into wires. Their LEF and GDS come
+  from `build/`, so the block always holds the cells as the recipes now draw them.
+- `DIE_AREA` and `CORE_AREA` are written to `build/block/floorplan.mk` from the
+  synthesised area plus the LEF area of the dolay cells at 68%. The core is square,
+  but at least four sites wider than the widest cell, and is snapped to whole sites and
+  rows. The die adds 10.12 um in x and 10.88 um in y, so the platform's tracks fall on
+  the cells' own grid. `PLACE_DENSITY` is 0.75.
+- The dolay instances are marked do-not-touch in `PRE_FLOORPLAN_TCL`, because floorplan
+  and placement would otherwise buffer, resize or remove them. The mark is lifted in
+  `PRE_PDN_TCL` and set again in `POST_PDN_TCL`, because `global_connect` skips a marked
+  instance and would leave its supplies on no net. The dolay cells are in
+  `DONT_USE_CELLS`.
+- Every dolay cell wider than the 27.14 um tapless budget is placed before `tapcell`
+  with status FIRM, one to a row, spread evenly over the rows and centred. The platform's
+  `tapcell` then leaves out the taps that such a cell covers and adds none beside it,
+  so the block's own step (`block/tapcell.tcl`) adds a tap against each side of the
+  cell where no tap of the row lies within 14 um and the site is free.
+- `block/pipeline.sdc` has no clock. It cuts the request loops at each controller's
+  XNOR, because their timing is set by the delay cells and not by STA.
+
+After routing, `make block` prints the router's violation count, runs the pins bench of
+section 7 and the block's own pin access (`block/access.tcl`) and fails unless every
+dolay pin of the routed block has the same on-grid access points as the bench gives for
+its master and orientation. It then prints the utilisation, the standard-cell area over
+the core area with taps and without fill, from `benches/block.tcl`.
+
+Until the Liberty issue lands, OpenROAD reads the dolay cells without Liberty. It warns
+that their LEF masters have no Liberty cell (ORD-2011), that they are not found where
+the flow names `DONT_USE_CELLS` (STA-0122), and that the input ports which drive them
+can't be buffered because of the do-not-touch mark (RSZ). Their arcs are not timed.
+
+signoff's `routed` check holds the final GDS to DRC in Magic's full rules and in the
+kit's KLayout deck, and to LVS. Magic's full rules hold the latch-up rules LU.2 and
+LU.3, which judge the tap reach, so the block writes no verdict of its own on it. A
+probe block with no taps at all failed `routed` with 1,500 LU.2 and 1,631 LU.3 markers.
+
+The block's figures from `make block` at commit e1e97fe are listed in the following
+table. The utilisation includes the 4 taps that the block's own step added, 2 beside
+each dldc4_1, and the port buffers that the flow inserts.
+
+| Figure | Value |
+|---|---|
+| Synthesised area, dolay cells included | 2339.74 um2 |
+| Core | 10.12 to 104.88 um by 10.88 to 48.96 um (206 sites by 14 rows) |
+| Wide cells placed FIRM | dldc4_1 of stage 1 in row 4 (N), of stage 2 in row 9 (FS) |
+| Detailed route | 0 violations after 4 iterations |
+| Utilisation | 77.25% |
+| Fewest on-grid access points of a dolay pin | 3, equal to the pins bench in N and FS |
+| Wall time on 8 cores | 1 min 35 s (2.4 min of CPU) |
+
+signoff runs `benches/block.tcl` as the bench `block` but voids its figure, as it does
+for the pins bench, because the bench reads no netlist. `tests/block.test`
+(block-spec-1) therefore holds the figure to the specification's `utilisation` row, and
+the row stands in `signoff/pending` as a tool item.
+
+## 14. Open items
 
 `signoff/pending` holds every open item, one row with its reason. It holds the cells,
 views, benches, faults and specification rows that are not built yet. No release is cut
