@@ -46,7 +46,9 @@ not exist yet says so, and its item stands in ``signoff/pending``.
      - Budgets in core-minutes measured on two cores, Liberty on a 5 x 5 grid with all
        slews in one transient, sweeps run once inside ``signoff run``.
      - A timed ``taskset -c 0,1 bash .ci/run`` on a clean clone when each part lands.
-       Only the parts of the dlcs1_1 issue exist so far.
+       With both drawn cells, their sweep benches and the routed block it took
+       20 min 43 s and 35 core-minutes at commit 683ea94, of which ``make block``
+       took about 2.4 (1 min 41 s on two cores). Liberty is not built yet.
    * - 3
      - The rebuilt check compared a committed LEF with itself, because the build wrote
        into ``lef/``.

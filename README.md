@@ -601,7 +601,7 @@ LU.3, which judge the tap reach, so the block writes no verdict of its own on it
 probe block with no taps at all failed `routed` with 1,500 LU.2 and 1,631 LU.3 markers.
 
 The block's figures from `make block` at commit e1e97fe are listed in the following
-table. The utilisation includes the 4 taps that the block's own step added, 2 beside
+table, with the wall time of the same target at commit 683ea94 on two cores. The utilisation includes the 4 taps that the block's own step added, 2 beside
 each dldc4_1, and the port buffers that the flow inserts.
 
 | Figure | Value |
@@ -612,7 +612,7 @@ each dldc4_1, and the port buffers that the flow inserts.
 | Detailed route | 0 violations after 4 iterations |
 | Utilisation | 77.25% |
 | Fewest on-grid access points of a dolay pin | 3, equal to the pins bench in N and FS |
-| Wall time on 8 cores | 1 min 35 s (2.4 min of CPU) |
+| Wall time on two cores (`taskset -c 2,3`) | 1 min 41 s (2.4 min of CPU) |
 
 signoff runs `benches/block.tcl` as the bench `block` but voids its figure, as it does
 for the pins bench, because the bench reads no netlist. `tests/block.test`
