@@ -72,17 +72,17 @@ proc dolay::block::synth_area {file} {
     return [dict create area $area boxes $boxes]
 }
 
+# Width and height of a macro in um, read by the pins LEF reader
 proc dolay::block::lef_size {file cell} {
-    set text [read_text $file LEF]
-    if {![regexp "MACRO\\s+$cell\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]} {
+    variable root
+    if {[info commands ::dolay::pins::read_lef] eq ""} {
+        source [file join $root tcl pins.tcl]
+    }
+    set macros [dolay::pins::read_lef $file]
+    if {![dict exists $macros $cell] || [dict get $macros $cell size] eq ""} {
         error "block: $file gives no SIZE of $cell"
     }
-    foreach value [list $width $height] {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "block: $file gives SIZE $width BY $height for $cell"
-        }
-    }
-    list $width $height
+    lmap value [dict get $macros $cell size] { expr {$value / 1000.0} }
 }
 
 #-----------------------------------------------------------------------------

@@ -81,11 +81,11 @@ test block-synth-5 {a missing report fails} -body {
 
 test block-size-1 {size of a macro} -body {
     dolay::block::lef_size [case block_size.lef] wide_1
-} -result {56.580 2.720}
+} -result {56.58 2.72}
 
 test block-size-2 {a garbled size fails} -body {
     dolay::block::lef_size [case block_size_garbled.lef] wide_1
-} -returnCodes error -match glob -result {*gives SIZE wide BY 2.720 for wide_1*}
+} -returnCodes error -match glob -result {*line 5: 'wide' is not a number}
 
 test block-size-3 {a macro that the LEF lacks fails} -body {
     dolay::block::lef_size [case block_size.lef] wide_2
