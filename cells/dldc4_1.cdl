@@ -32,10 +32,14 @@ MMN2S3 VN2 SB3 VGND VGND nfet_01v8 m=1 w=0.42 l=0.60
 MMN2S2 VN2 SB2 VGND VGND nfet_01v8 m=1 w=0.42 l=1.20
 MMN2S1 VN2 SB1 VGND VGND nfet_01v8 m=1 w=0.42 l=2.40
 MMN2S0 VN2 SB0 VGND VGND nfet_01v8 m=1 w=0.42 l=4.80
-* IV1 and IV2, equal drivers of the CSI switches. Balance: IV2 switches on the
-* slow edge of B1, so its rise of C1 lags its fall; two 0.95 um PMOS fingers
-* over a 0.45 um NMOS bring the rise of X within 1.5% of its fall at code 0
-MMPV1 A1 A VPWR VPWR pfet_01v8_hvt m=2 w=0.95 l=0.15
+* IV1 and IV2, drivers of the CSI switches. IV2 hangs on B1, which IV0
+* drives from the slow ramp of N1 and which carries the clamps of CSI2, so the
+* rise of X lagged its fall by 2% at code 0 with equal drivers.
+* Trim: the PMOS of IV1 at 2 x 0.65 um against 2 x 0.95 um on IV2 slows the
+* rise of A1 and so the fall of X; set by benches/halves.tcl at 1.8 V, 1.6 V
+* and vnear, tt and ss, for rise and fall within 1% and their VSDRs within 1%
+*.TRIM MMPV1
+MMPV1 A1 A VPWR VPWR pfet_01v8_hvt m=2 w=0.65 l=0.15
 MMNV1 A1 A VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMPV2 C1 B1 VPWR VPWR pfet_01v8_hvt m=2 w=0.95 l=0.15
 MMNV2 C1 B1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
@@ -43,7 +47,7 @@ MMNV2 C1 B1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 * open, gated by the input of the driver of that switch, so a clamp lets go
 * one driver delay before the switch closes. Without them, the charge that the
 * opening switch leaves on the rail, with one long source on, shortened the
-* next edge at code 14 by 2.8% at tt. Widths of the driver strips they share
+* next edge at code 14 by 2.8% at tt. Widths of IV2, alike on both halves
 MMRP1 VP1 A VPWR VPWR pfet_01v8_hvt m=1 w=0.95 l=0.15
 MMRN1 VN1 A VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMRP2 VP2 B1 VPWR VPWR pfet_01v8_hvt m=1 w=0.95 l=0.15
@@ -65,39 +69,40 @@ MMCP2 VPWR N2 VPWR VPWR pfet_01v8_hvt m=1 w=0.95 l=0.60
 * Completion path on N1, AB1 = !A1, as on dlcs1_1 (G = !(AB1 & N1) on the
 * PMOS hold, H = !(AB1 | N1) on the NMOS hold). Settle: each node has at least
 * the delay of the other CSI to finish its swing before its next edge, so the
-* gates are near minimum width.
-* Balance: the layout loads B1 with its wire across the sources, which slows
-* the rise of X; holds of 2 x 0.95 um and 2 x 0.50 um on N1 against minimum
-* holds on N2 speed the PMOS-limited edge of CSI1 and slow its NMOS-limited
-* one, which brings rise and fall of the extracted cell within 2% at code 0
+* gates are near minimum width and the holds are two minimum fingers.
+* Thresholds: at tt and ss, at the nominal supply and at vnear, G falls at
+* 43.6 to 47.4% of the supply and H rises at 42.5 to 47.4%, both below the
+* 46.4 to 50.2% of IV0, so the hold of a rising node always starts before IV0
+* switches and that of a falling node always after it; the NOR PMOS at
+* 0.45 um keeps H at least 0.7% of the supply below IV0 at vnear
 MMP1IB AB1 A1 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMN1IB AB1 A1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMPG1B G1 AB1 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMPG1N G1 N1 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMNG1B GM1 AB1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMNG1N G1 N1 GM1 VGND nfet_01v8 m=1 w=0.45 l=0.15
-MMPH1B HM1 AB1 VPWR VPWR pfet_01v8_hvt m=1 w=0.60 l=0.15
-MMPH1N H1 N1 HM1 VPWR pfet_01v8_hvt m=1 w=0.60 l=0.15
+MMPH1B HM1 AB1 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
+MMPH1N H1 N1 HM1 VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMNH1N H1 N1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMNH1B H1 AB1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
-MMPC1 N1 G1 VPWR VPWR pfet_01v8_hvt m=2 w=0.95 l=0.15
-MMNC1 N1 H1 VGND VGND nfet_01v8 m=2 w=0.50 l=0.15
-* IV0 and IV3, equal loads of N1 and N2. Balance: IV3 drives the output load
-* and the hvt PMOS is the weaker side, so two 0.95 um PMOS fingers over a
-* 0.55 um NMOS keep the rise and fall of X together at every code
+MMPC1 N1 G1 VPWR VPWR pfet_01v8_hvt m=2 w=0.45 l=0.15
+MMNC1 N1 H1 VGND VGND nfet_01v8 m=2 w=0.45 l=0.15
+* IV0 and IV3, equal loads of N1 and N2. Two 0.95 um hvt PMOS fingers over a
+* 0.55 um NMOS for IV3, which drives the output load; IV0 the same, so that N1
+* and N2 carry the same gates
 MMPV0 B1 N1 VPWR VPWR pfet_01v8_hvt m=2 w=0.95 l=0.15
 MMNV0 B1 N1 VGND VGND nfet_01v8 m=1 w=0.55 l=0.15
 MMPV3 X N2 VPWR VPWR pfet_01v8_hvt m=2 w=0.95 l=0.15
 MMNV3 X N2 VGND VGND nfet_01v8 m=1 w=0.55 l=0.15
-* Completion path on N2, AB2 = !C1, gates sized as on N1, minimum holds
+* Completion path on N2, AB2 = !C1, sized as on N1
 MMP2IB AB2 C1 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMN2IB AB2 C1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMPG2B G2 AB2 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMPG2N G2 N2 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMNG2B GM2 AB2 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMNG2N G2 N2 GM2 VGND nfet_01v8 m=1 w=0.45 l=0.15
-MMPH2B HM2 AB2 VPWR VPWR pfet_01v8_hvt m=1 w=0.60 l=0.15
-MMPH2N H2 N2 HM2 VPWR pfet_01v8_hvt m=1 w=0.60 l=0.15
+MMPH2B HM2 AB2 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
+MMPH2N H2 N2 HM2 VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMNH2N H2 N2 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMNH2B H2 AB2 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMPC2 N2 G2 VPWR VPWR pfet_01v8_hvt m=2 w=0.45 l=0.15
