@@ -58,8 +58,8 @@ MMNS1 N1 A1 VN1 VGND nfet_01v8 m=1 w=0.42 l=0.15
 MMPS2 N2 C1 VP2 VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMNS2 N2 C1 VN2 VGND nfet_01v8 m=1 w=0.42 l=0.15
 * Shunt capacitors on N1 and N2, one of each kind so that one is in inversion
-* at the start of either edge. Range: the PMOS length sets code 0 to 0.99 ns
-* and code 14 to 6.2 ns at tt on the schematic; a larger capacitor lets the
+* at the start of either edge. Range: the PMOS length sets code 0 to 0.93 ns
+* and code 14 to 5.7 ns at tt on the schematic; a larger capacitor lets the
 * charge in the channels of the long sources, shared into the node when a
 * switch closes, move the delay less, but code 0 passes 1.0 ns
 MMCN1 VGND N1 VGND VGND nfet_01v8 m=1 w=0.55 l=0.50
@@ -70,11 +70,11 @@ MMCP2 VPWR N2 VPWR VPWR pfet_01v8_hvt m=1 w=0.95 l=0.60
 * PMOS hold, H = !(AB1 | N1) on the NMOS hold). Settle: each node has at least
 * the delay of the other CSI to finish its swing before its next edge, so the
 * gates are near minimum width and the holds are two minimum fingers.
-* Thresholds: at tt and ss, at the nominal supply and at vnear, G falls at
-* 43.6 to 47.4% of the supply and H rises at 42.5 to 47.4%, both below the
-* 46.4 to 50.2% of IV0, so the hold of a rising node always starts before IV0
-* switches and that of a falling node always after it; the NOR PMOS at
-* 0.45 um keeps H at least 0.7% of the supply below IV0 at vnear
+* Thresholds: G falls and H rises below the threshold of IV0 at tt and ss,
+* at the nominal supply and at vnear (benches/decoders.tcl), so the hold of a
+* rising node always starts before IV0 switches and that of a falling node
+* always after. The NOR PMOS at 0.45 um keeps H at least 1.7% of the supply
+* below IV0; at 0.60 um it came within 0.6% at ss and vnear
 MMP1IB AB1 A1 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMN1IB AB1 A1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMPG1B G1 AB1 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15

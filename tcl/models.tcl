@@ -88,6 +88,249 @@ proc dolay::models::sizes {cdl} {
     return [lsort -index 0 $found]
 }
 
+# MOS devices of a CDL file as a dict by name of drain, gate, source, bulk,
+# model, w, l and m (m is 1 where not given)
+proc dolay::models::devices {cdl} {
+    set devices [dict create]
+    foreach statement [statements $cdl] {
+        lassign $statement number line
+        if {![string match -nocase m* $line]} {
+            continue
+        }
+        regsub -all {\s*=\s*} $line = line
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words name drain gate source bulk model
+        if {[llength $words] < 6 || [string match *=* [join [lrange $words 1 5]]]} {
+            error "dolay: $cdl line $number: device $name does not give four nodes and a model"
+        }
+        if {[dict exists $devices $name]} {
+            error "dolay: $cdl line $number: device $name appears twice"
+        }
+        set device [dict create drain $drain gate $gate source $source bulk $bulk \
+                        model $model m 1]
+        foreach word [lrange $words 6 end] {
+            if {![regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                error "dolay: $cdl line $number: device $name has '$word', not a key=value"
+            }
+            set key [string tolower $key]
+            if {$key in {w l m}} {
+                if {![string is double -strict $value] || $value <= 0} {
+                    error "dolay: $cdl line $number: device $name has $key '$value', not a positive number"
+                }
+                dict set device $key [expr {double($value)}]
+            }
+        }
+        foreach key {w l} {
+            if {![dict exists $device $key]} {
+                error "dolay: $cdl line $number: device $name has no $key"
+            }
+        }
+        dict set devices $name $device
+    }
+    if {[dict size $devices] == 0} {
+        error "dolay: CDL file $cdl holds no MOS devices"
+    }
+    return $devices
+}
+
+#-----------------------------------------------------------------------------
+# Halves of a series cell
+#-----------------------------------------------------------------------------
+
+namespace eval dolay::models {
+    # Nodes of the first half and their counterparts in the second. A device
+    # on a node of the first list but B1 belongs to the first half. Trims may
+    # not touch the nodes of the node side.
+    variable halves {
+        dldc4_1 {
+            map {
+                A    B1    A1   C1    AB1  AB2   VP1  VP2   VN1  VN2
+                N1   N2    G1   G2    GM1  GM2   H1   H2    HM1  HM2
+                B1   X
+            }
+            node_side {N1 N2 VP1 VP2 VN1 VN2 G1 G2 GM1 GM2 H1 H2 HM1 HM2 AB1 AB2}
+        }
+    }
+}
+
+# Devices that a CDL names as trims on *.TRIM lines
+proc dolay::models::trims {cdl} {
+    set names {}
+    foreach line [split [dolay::sweep::contents $cdl "CDL file"] \n] {
+        if {[regexp -nocase {^\s*\*\.TRIM\s+(.*)$} $line -> rest]} {
+            lappend names {*}$rest
+        }
+    }
+    return $names
+}
+
+# Terminals of a device as a key that ignores the order of drain and source
+proc dolay::models::terminals {device map} {
+    set nodes {}
+    foreach key {drain gate source bulk} {
+        set node [dict get $device $key]
+        if {[dict exists $map $node]} {
+            set node [dict get $map $node]
+        }
+        lappend nodes $node
+    }
+    lassign $nodes drain gate source bulk
+    return [list [dict get $device model] $gate $bulk [lsort [list $drain $source]]]
+}
+
+# Differences between the halves of a series cell, one line each; none when
+# every device of one half has its counterpart of the same model and size in
+# the other, but the named trims, which may differ in size only and must keep
+# off the node side
+proc dolay::models::halves {cell cdl} {
+    variable halves
+    if {![dict exists $halves $cell]} {
+        error "dolay: $cell has no halves to compare"
+    }
+    set map [dict get $halves $cell map]
+    set node_side [dict get $halves $cell node_side]
+    set first [lsearch -all -inline -not -exact [dict keys $map] B1]
+    set second [dict values $map]
+    set devices [devices $cdl]
+    set trims [trims $cdl]
+
+    set problems {}
+    foreach name $trims {
+        if {![dict exists $devices $name]} {
+            lappend problems "trim $name names no device"
+            continue
+        }
+        foreach key {drain gate source} {
+            if {[dict get $devices $name $key] in $node_side} {
+                lappend problems "trim $name is on [dict get $devices $name $key], on the node side"
+            }
+        }
+    }
+
+    # Devices of each half by their terminals in the second half's names
+    set sides {first {} second {}}
+    dict for {name device} $devices {
+        set nodes [list [dict get $device drain] [dict get $device gate] [dict get $device source]]
+        set one [expr {[llength [lmap node $nodes {expr {$node in $first ? 1 : [continue]}}]] > 0}]
+        set two [expr {[llength [lmap node $nodes {expr {$node in $second && $node ne "B1" ? 1 : [continue]}}]] > 0}]
+        if {$one && $two} {
+            lappend problems "$name joins both halves"
+        } elseif {$one} {
+            dict lappend sides first [list [terminals $device $map] $name]
+        } elseif {$two} {
+            dict lappend sides second [list [terminals $device {}] $name]
+        }
+    }
+
+    set unmatched [dict get $sides second]
+    foreach entry [lsort -index 1 [dict get $sides first]] {
+        lassign $entry key name
+        set index [lsearch -exact -index 0 $unmatched $key]
+        if {$index < 0} {
+            lappend problems "$name has no counterpart in the second half"
+            continue
+        }
+        set other [lindex $unmatched $index 1]
+        set unmatched [lreplace $unmatched $index $index]
+        if {$name in $trims || $other in $trims} {
+            continue
+        }
+        foreach key {w l m} {
+            set here [dict get $devices $name $key]
+            set there [dict get $devices $other $key]
+            if {$here != $there} {
+                lappend problems "$name has $key $here, $other $there"
+            }
+        }
+    }
+    foreach entry $unmatched {
+        lappend problems "[lindex $entry 1] has no counterpart in the first half"
+    }
+    return $problems
+}
+
+#-----------------------------------------------------------------------------
+# Code sources
+#-----------------------------------------------------------------------------
+
+namespace eval dolay::models {
+    # Length of the sources of each code bit (4, 8, 16 and 32 times the
+    # 0.15 um minimum) and width of each kind (um)
+    variable source_lengths {S3 0.60 S2 1.20 S1 2.40 S0 4.80}
+    variable source_widths  {nfet_01v8 0.42 pfet_01v8_hvt 0.45}
+}
+
+# Sizes of the code sources of a cell that selects its sources by length,
+# one line per device that departs; none when all agree. A source is gated
+# by a code pin or by its inverse and is not part of the code inverter.
+proc dolay::models::sources {cdl} {
+    variable source_lengths
+    variable source_widths
+    set devices [devices $cdl]
+
+    # Inverse of each code bit: the output of a PMOS from VPWR and an NMOS
+    # from VGND that it gates
+    set bits [dict create]
+    dict for {bit length} $source_lengths {
+        dict set bits $bit $bit
+    }
+    set pulls [dict create]
+    dict for {name device} $devices {
+        set gate [dict get $device gate]
+        if {![dict exists $source_lengths $gate]} {
+            continue
+        }
+        foreach {one other} {drain source source drain} {
+            set rail [dict get $device $one]
+            if {$rail in {VPWR VGND}} {
+                dict lappend pulls [list $gate [dict get $device $other]] $rail
+            }
+        }
+    }
+    set inverses {}
+    dict for {key rails} $pulls {
+        lassign $key bit node
+        if {"VPWR" in $rails && "VGND" in $rails} {
+            dict set bits $node $bit
+            lappend inverses $node
+        }
+    }
+
+    set problems {}
+    set found [dict create]
+    dict for {name device} $devices {
+        set gate [dict get $device gate]
+        if {![dict exists $bits $gate]} {
+            continue
+        }
+        set drives [lsearch -all -inline -not -regexp \
+                        [list [dict get $device drain] [dict get $device source]] {^(VPWR|VGND)$}]
+        if {[llength $drives] != 1 || [lindex $drives 0] in $inverses} {
+            continue
+        }
+        set bit [dict get $bits $gate]
+        set model [dict get $device model]
+        dict incr found $bit,$model
+        set length [dict get $source_lengths $bit]
+        if {[dict get $device l] != $length} {
+            lappend problems "$name of $bit has l [dict get $device l], not $length"
+        }
+        if {![dict exists $source_widths $model]} {
+            lappend problems "$name of $bit is a $model, not a known source kind"
+        } elseif {[dict get $device w] != [dict get $source_widths $model]} {
+            lappend problems "$name of $bit has w [dict get $device w], not [dict get $source_widths $model]"
+        }
+    }
+    dict for {bit length} $source_lengths {
+        dict for {model width} $source_widths {
+            if {![dict exists $found $bit,$model]} {
+                lappend problems "no $model source of $bit"
+            }
+        }
+    }
+    return $problems
+}
+
 # ngspice netlist of a CDL schematic: M devices become calls of the kit's
 # sky130_fd_pr__ subcircuits.
 proc dolay::models::netlist {cdl} {

@@ -52,6 +52,13 @@ namespace eval dolay::sweep {
         range  range_ratio   min  4.0  {tt ss}
         rf     rf_code0_pct  max  1.5  {tt ss}
     }
+
+    # Balance bench: rise and fall at the nominal supply and their VSDRs
+    # (%), at every code, with margin under the rows' 3% and 5% for layout
+    variable balance {
+        rf_pct       1.5
+        vsdr_rf_pct  2.0
+    }
 }
 
 #-----------------------------------------------------------------------------
@@ -1368,6 +1375,252 @@ proc dolay::sweep::measure {cell corner header netlist codes levels folder} {
     set output [run $deck $folder {^sweep code \d+ start$} \
                     [list [namespace current]::progress "$cell $corner"]]
     return [sweep_read $output $codes $levels]
+}
+
+#-----------------------------------------------------------------------------
+# Balance of a schematic
+#-----------------------------------------------------------------------------
+
+# Code and value of the largest entry of a dict by code, the lower code on a tie
+proc dolay::sweep::worst {values} {
+    if {[dict size $values] == 0} {
+        error "dolay: no code to judge"
+    }
+    set result {}
+    foreach code [lsort -integer [dict keys $values]] {
+        set value [dict get $values $code]
+        if {![string is double -strict $value]} {
+            error "dolay: code $code gives '$value', not a number"
+        }
+        if {$result eq "" || $value > [lindex $result 1]} {
+            set result [list $code $value]
+        }
+    }
+    return $result
+}
+
+# Per code from the rows of a sweep at nom and near: both edges at each
+# supply (ns), their VSDRs and the two mismatches (%). A code needs both
+# edges at both supplies, because a late edge has no VSDR.
+proc dolay::sweep::balance_table {rows} {
+    set edges [dict create]
+    foreach row $rows {
+        set code [dict get $row code]
+        set supply [dict get $row supply]
+        if {[dict exists $edges $code $supply]} {
+            error "dolay: code $code appears twice at the $supply supply"
+        }
+        foreach edge {rise fall} {
+            if {![dict get $row ${edge}_arrived]} {
+                error "dolay: code $code: the $edge of X did not arrive at the $supply supply, so it has no VSDR"
+            }
+            dict set edges $code $supply $edge [dict get $row ${edge}_ns]
+        }
+    }
+    if {[dict size $edges] == 0} {
+        error "dolay: no code to judge"
+    }
+
+    set table [dict create]
+    foreach code [lsort -integer [dict keys $edges]] {
+        foreach supply {nom near} {
+            if {![dict exists $edges $code $supply]} {
+                error "dolay: code $code has no row at the $supply supply"
+            }
+        }
+        set nominal [dict get $edges $code nom]
+        set near [dict get $edges $code near]
+        set ratio [dict create \
+            rise [expr {[dict get $near rise] / [dict get $nominal rise]}] \
+            fall [expr {[dict get $near fall] / [dict get $nominal fall]}]]
+        dict set table $code [dict create \
+            rise_ns      [dict get $nominal rise] \
+            fall_ns      [dict get $nominal fall] \
+            near_rise_ns [dict get $near rise] \
+            near_fall_ns [dict get $near fall] \
+            vsdr_rise    [dict get $ratio rise] \
+            vsdr_fall    [dict get $ratio fall] \
+            rf_pct       [mismatch $nominal] \
+            vsdr_rf_pct  [mismatch $ratio]]
+    }
+    return $table
+}
+
+proc dolay::sweep::balance_format {table} {
+    set format "%-5s %9s %9s %9s %9s %8s %8s %7s %7s"
+    set lines [list \
+        [format $format code rise fall rise fall VSDR VSDR rf VSDR] \
+        [format $format "" "ns nom" "ns nom" "ns near" "ns near" rise fall % "rf %"]]
+    dict for {code values} $table {
+        dict with values {
+            lappend lines [format "%-5d %9.4f %9.4f %9.3f %9.3f %8.3f %8.3f %7.2f %7.2f" \
+                $code $rise_ns $fall_ns $near_rise_ns $near_fall_ns $vsdr_rise $vsdr_fall \
+                $rf_pct $vsdr_rf_pct]
+        }
+    }
+    return [join $lines \n]
+}
+
+# PASS or FAIL line of each balance limit at one corner, naming the worst code
+proc dolay::sweep::balance_verdicts {corner table} {
+    variable balance
+    set lines {}
+    dict for {figure limit} $balance {
+        set values [dict create]
+        dict for {code row} $table {
+            dict set values $code [dict get $row $figure]
+        }
+        lassign [worst $values] code value
+        lappend lines [format "%s %s %s: worst code %d at %.3f%%, at most %s%%" \
+            [expr {$value <= $limit ? "PASS" : "FAIL"}] $figure $corner $code $value $limit]
+    }
+    return $lines
+}
+
+#-----------------------------------------------------------------------------
+# Decoder thresholds
+#-----------------------------------------------------------------------------
+
+namespace eval dolay::sweep {
+    # Completion decoders of each CSI node: the inverter that reads the node,
+    # the NAND that drives the PMOS hold, the NOR that drives the NMOS hold,
+    # and the nodes that hold AB high for the NAND and low for the NOR (1 is
+    # the supply). Each node is forced by a source named after it.
+    variable decoders {
+        dldc4_1 {
+            N1 {reader B1 nand G1 nor H1 nand_set {A 1}  nor_set {A 0}}
+            N2 {reader X  nand G2 nor H2 nand_set {N1 0} nor_set {N1 1}}
+        }
+    }
+}
+
+# Control lines of one DC sweep of a forced node at one supply: the input at
+# which the reader and one decoder cross half the supply, as a line
+# "decoders NODE KIND SUPPLY reader V decoder V"
+proc dolay::sweep::decoder_lines {node kind supply level reader decoder set} {
+    set half [expr {$level / 2.0}]
+    set lines [list "  alter vvpwr dc = $level"]
+    foreach {name value} $set {
+        lappend lines "  alter v[string tolower $name] dc = [expr {$value * $level}]"
+    }
+    set source v[string tolower $node]
+    lappend lines \
+        "  dc $source 0 $level [expr {$level / 1000.0}]" \
+        "  meas dc reader when v([string tolower $reader])=$half" \
+        "  meas dc decoder when v([string tolower $decoder])=$half" \
+        "  echo decoders $node $kind $supply reader \$&reader decoder \$&decoder" \
+        "  destroy all"
+    return $lines
+}
+
+# Deck of every decoder of a cell at the supplies of levels, on the cell's
+# devices flattened to the top with its code at 0 and its nodes forced
+proc dolay::sweep::decoder_deck {title header netlist cell levels} {
+    variable decoders
+    set body {}
+    set ports {}
+    foreach line [split [contents $netlist netlist] \n] {
+        if {[regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $line -> ports]} {
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            continue
+        }
+        lappend body $line
+    }
+    if {$ports eq ""} {
+        error "dolay: $netlist holds no subcircuit"
+    }
+    set forced {}
+    dict for {node setting} [dict get $decoders $cell] {
+        lappend forced $node
+        foreach {name value} [concat [dict get $setting nand_set] [dict get $setting nor_set]] {
+            if {$name ni $forced} {
+                lappend forced $name
+            }
+        }
+    }
+    set lines [list $title ".include $header" {*}$body "" "* Supplies, code 0 and forced nodes"]
+    foreach port $ports {
+        switch -glob -- $port {
+            VPWR - VGND - S[0-9] { lappend lines "v[string tolower $port] $port 0 0" }
+            VPB                  { lappend lines "vvpb VPB VPWR 0" }
+            VNB                  { lappend lines "vvnb VNB VGND 0" }
+        }
+    }
+    foreach node $forced {
+        lappend lines "v[string tolower $node] $node 0 0"
+    }
+    lappend lines "" .control
+    dict for {supply level} $levels {
+        dict for {node setting} [dict get $decoders $cell] {
+            foreach kind {nand nor} {
+                set decoder [dict get $setting $kind]
+                lappend lines {*}[decoder_lines $node $kind $supply $level \
+                    [dict get $setting reader] $decoder [dict get $setting ${kind}_set]]
+            }
+        }
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# Thresholds of a decoder run as a dict by node, kind and supply of reader
+# and decoder in % of that supply. A line that does not parse, a missing
+# case and a case given twice fail.
+proc dolay::sweep::decoder_read {output cell levels} {
+    variable decoders
+    variable number
+    set table [dict create]
+    foreach line [bench_lines $output decoders] {
+        if {![regexp "^decoders (\\w+) (nand|nor) (\\w+) reader $number decoder $number\$" \
+                  $line -> node kind supply reader decoder]} {
+            error "dolay: cannot parse decoder line '$line'"
+        }
+        if {![dict exists $levels $supply] || ![dict exists $decoders $cell $node]} {
+            error "dolay: the run gives $node at the $supply supply, which was not asked for"
+        }
+        if {[dict exists $table $node $kind $supply]} {
+            error "dolay: the run gives the $kind of $node at the $supply supply twice"
+        }
+        set level [dict get $levels $supply]
+        dict set table $node $kind $supply [list \
+            [expr {100.0 * $reader / $level}] [expr {100.0 * $decoder / $level}]]
+    }
+    dict for {node setting} [dict get $decoders $cell] {
+        foreach kind {nand nor} {
+            foreach supply [dict keys $levels] {
+                if {![dict exists $table $node $kind $supply]} {
+                    error "dolay: the run gives no $kind threshold of $node at the $supply supply"
+                }
+            }
+        }
+    }
+    return $table
+}
+
+# PASS or FAIL line of each decoder: its threshold must lie on one side of
+# the reader's at every supply, never on it
+proc dolay::sweep::decoder_verdicts {corner table} {
+    set lines {}
+    dict for {node kinds} $table {
+        dict for {kind supplies} $kinds {
+            set sides {}
+            set parts {}
+            dict for {supply pair} $supplies {
+                lassign $pair reader decoder
+                set difference [expr {$decoder - $reader}]
+                lappend sides [expr {$difference > 0 ? "above" : $difference < 0 ? "below" : "on"}]
+                lappend parts [format "%s %.1f%% against %.1f%%" $supply $decoder $reader]
+            }
+            set sides [lsort -unique $sides]
+            set pass [expr {[llength $sides] == 1 && $sides ne "on"}]
+            lappend lines [format "%s %s %s %s: %s, %s the reader" \
+                [expr {$pass ? "PASS" : "FAIL"}] $corner $node $kind [join $parts ", "] \
+                [expr {[llength $sides] == 1 ? $sides : "on both sides of"}]]
+        }
+    }
+    return $lines
 }
 
 #-----------------------------------------------------------------------------
