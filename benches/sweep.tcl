@@ -33,7 +33,11 @@ set status [catch {
     set rows [dolay::sweep::csv_read $csv]
     set figures [dolay::sweep::sweep_figures $rows \
                      [dolay::sweep::bits [dolay::sweep::ports $netlist $cell]]]
-    join [list "" [dolay::sweep::sweep_format $rows] "" [dolay::sweep::sweep_lines $figures]] \n
+    set parts [list "" [dolay::sweep::sweep_format $rows] ""]
+    if {[dict exists $figures vsdr]} {
+        lappend parts [dolay::sweep::vsdr_format $figures] ""
+    }
+    join [list {*}$parts [dolay::sweep::sweep_lines $figures]] \n
 } message]
 
 if {$status} {

@@ -522,3 +522,90 @@ holds its GDS to DRC and LVS.
        passes above the strips in li1 and VN1 and B1 below, and the code lines pass
        under the other strips in poly. N1, A1 and B1 pass under A in li1.
      - The routed block, with every pin of every drawn cell connected.
+
+8. Findings of the halves review
+================================
+
+The review of the extracted dldc4_1 raised findings 19 to 21. The two halves of the
+schematic were first compared by exchanging drivers and loads between them, with the
+sweep deck of ``dolay::sweep`` (the study's ``buf_1`` driver and four ``inv_1`` loads)
+on copies of the CDL at commit acae63f, which are not committed. The results at tt are
+listed in the following table, as rise and fall mismatch at 1.8 V and the distance of
+the VSDRs (rise minus fall over their mean, at 1.0 V over 1.8 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Schematic
+     - rf code 0 (%)
+     - rf code 14 (%)
+     - VSDR code 0 (%)
+     - VSDR code 14 (%)
+   * - As at acae63f, holds of N1 2 x 0.95 and 2 x 0.50 um
+     - 0.91
+     - 1.44
+     - +6.42
+     - +5.53
+   * - Holds of N1 equal to those of N2 (2 x 0.45 um)
+     - 1.81
+     - 0.65
+     - -0.51
+     - -0.30
+   * - Equal holds, two ``inv_1`` loads added on B1
+     - 1.19
+     - 0.39
+     - -0.81
+     - +0.26
+   * - Equal holds, IV2 and the CSI2 clamps fed by a ``buf_1`` from B1
+     - 0.03
+     - 0.96
+     - +0.29
+     - -0.57
+   * - Drawn: equal holds, NOR PMOS 0.45 um, IV1 PMOS 2 x 0.65 um
+     - 0.70
+     - 0.81
+     - +0.33
+     - -0.47
+
+The unequal holds were the whole of the VSDR distance on this deck. Once they are
+equal, the rise of X still lags its fall by 2% at code 0, and feeding IV2 and the CSI2
+clamps from a buffer of B1 removes that lag, while matching the loads of B1 and X
+halves it. The remaining cause is therefore the drive of the second half: IV2 and the
+clamps of CSI2 switch on the edge of B1, which IV0 gives from the slow ramp of N1,
+while IV1 and the clamps of CSI1 switch on the sharp edge of A.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Case
+     - Fix
+     - Test or run
+   * - 19
+     - The extracted dldc4_1 at 73ffa61 balanced rise and fall at 1.8 V with larger
+       holds on N1, and its VSDRs lay 26.8% apart at code 14 at tt.
+     - The holds of N1 and N2 are equal, 2 x 0.45 um PMOS and NMOS.
+     - ``dolay::models::halves`` (``tests/halves.test``, halves-1 to 12): the halves
+       of the CDL are compared device by device through the node map N1/N2, VP1/VP2,
+       VN1/VN2, A1/C1, AB1/AB2, G1/G2, H1/H2, A/B1 and B1/X, and a copy with one hold
+       of N1 changed fails.
+   * - 20
+     - With equal devices the rise of X lags its fall by 1.8% at code 0 on the
+       schematic at tt, because IV2 and the CSI2 clamps hang on B1 (table above).
+     - One named trim on the driver side: the PMOS of IV1 is 2 x 0.65 um against
+       2 x 0.95 um on IV2 (``*.TRIM MMPV1`` in the CDL), which slows the rise of A1 and
+       so the fall of X. A trim on the node side (holds, clamps, switches, shunt
+       capacitors, sources) fails ``dolay::models::halves``.
+     - ``tclsh benches/balance.tcl dldc4_1`` at tt and ss, at the nominal supply and
+       at vnear (README section 6).
+   * - 21
+     - By a square-law estimate the NAND that drives G and the NOR that drives H cross
+       the threshold of IV0 between 1.8 V and 1.0 V.
+     - Measured by a DC sweep of the forced node, every decoder of N1 and N2 switches
+       below the threshold of its reader at both supplies and corners. The NOR PMOS
+       went from 0.60 to 0.45 um, because at 0.60 um H came within 0.6% of the supply
+       of IV0 at ss and vnear; at 0.45 um the least distance is 1.7%.
+     - ``tclsh benches/decoders.tcl dldc4_1`` (``tests/halves.test``, decoders-9 runs
+       it; decoders-1 to 8 judge canned runs).

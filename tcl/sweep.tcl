@@ -1322,6 +1322,22 @@ proc dolay::sweep::sweep_format {rows} {
     return [join $lines \n]
 }
 
+# VSDR of rise and fall per code and their mismatch, "" when the figures
+# have no VSDR because an edge at vnear was late
+proc dolay::sweep::vsdr_format {figures} {
+    if {![dict exists $figures vsdr]} {
+        return ""
+    }
+    set format "%-5s %9s %9s %9s"
+    set lines [list [format $format code "VSDR" "VSDR" "rf"] [format $format "" rise fall %]]
+    foreach code [lsort -integer [dict keys [dict get $figures vsdr]]] {
+        set values [dict get $figures vsdr $code]
+        lappend lines [format "%-5d %9.3f %9.3f %9.2f" $code \
+            [dict get $values rise] [dict get $values fall] [mismatch $values]]
+    }
+    return [join $lines \n]
+}
+
 # Figure lines as name = value, with a plain line for what is left out
 proc dolay::sweep::sweep_lines {figures} {
     set lines {}
@@ -1741,6 +1757,9 @@ proc dolay::sweep {cell args} {
         set rows [sweep::csv_read [sweep::csv_write [file join $folder $corner.csv] $rows]]
         set figures [sweep::sweep_figures $rows [sweep::bits [sweep::ports $netlist $cell]]]
         puts "\n[sweep::sweep_format $rows]\n"
+        if {[dict exists $figures vsdr]} {
+            puts "[sweep::vsdr_format $figures]\n"
+        }
         puts [sweep::sweep_lines $figures]
         dict set result $corner $figures
     }

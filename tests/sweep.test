@@ -290,6 +290,16 @@ test sweep-bench-1 {a good run prints every figure and writes its CSV} -body {
          [llength [split [string trim [canned [file join $scratch bench-good tt.csv]]] \n]]
 } -result {0 {{tpd_min_ns = 1.0500} {tpd_max_ns = 3.0500} {range_ratio = 2.9048} {rf_mismatch_pct = 9.5238} {vsdr_rf_mismatch_pct = 9.5238} {margin_avg_pct = 10.0000} {margin_worst_pct = 10.0000} {nonmono_steps = 0} {weight_order = 1} {near_ok = 1} {idle_nw = 0.0600} {ept_fj = 89.9976}} 11}
 
+test sweep-vsdr-1 {the bench prints the VSDR of each code: code 8 at 20 and 22} -body {
+    lassign [stubbed bench-vsdr [canned sweep_run_good.txt]] status output
+    list $status [lsearch -inline -regexp [split $output \n] {^8 +2}] \
+         [lsearch -inline -regexp [split $output \n] {^0 +2}]
+} -result {0 {8        20.000    22.000      9.52} {0        20.000    20.000      0.00}}
+
+test sweep-vsdr-2 {figures without VSDR give no table} -body {
+    dolay::sweep::vsdr_format {tpd_min_ns 1.0 near_ok 0}
+} -result {}
+
 test sweep-bench-2 {the deck meters the DUT supply and its fan-out} -body {
     set decks [glob [file join $scratch bench-good run-*-* deck.spice]]
     set lines [split [canned [lindex $decks 0]] \n]

@@ -255,18 +255,64 @@ imbalance.
 | nonmono_steps, falling_steps | steps to the next code whose delay falls | reported | tt, ss |
 
 The sized dldc4_1 schematic gave the figures in the following table
-(`tclsh benches/schematic.tcl dldc4_1` at commit f4c71da).
+(`tclsh benches/schematic.tcl dldc4_1` at commit 0da1f93).
 
 | Corner | Code 0 rise/fall (ns) | rf_code0_pct | Code 14 (ns) | range_ratio | weight_order | Falling steps |
 |---|---|---|---|---|---|---|
-| tt | 0.990/0.981 | 0.92 | 6.131 | 6.22 | 1 | 3-4, 7-8 |
-| ss | 1.702/1.696 | 0.35 | 10.476 | 6.16 | 1 | 3-4, 7-8 |
+| tt | 0.933/0.927 | 0.70 | 5.730 | 6.16 | 0 | 1-2, 3-4, 7-8, 11-12 |
+| ss | 1.602/1.597 | 0.28 | 9.770 | 6.11 | 1 | 3-4, 7-8 |
 
-Every target passes, and the fastest code lies 1.4% under its limit. Charge held in the
+Every target passes, and the fastest code lies 7% under its limit. Charge held in the
 channels of the long sources reaches N1 and N2 when a switch closes and shortens the
-codes with more source channel on. The single-bit order holds by 5 ps between codes 1
-and 2 at tt, and only a larger shunt capacitor widens that margin, at the cost of the
+codes with more source channel on. On the schematic at tt code 2 is 0.4 ps faster than
+code 1, so the single-bit order fails there by a hair, and only a larger shunt
+capacitor or larger holds widen that margin, at the cost of the
 fastest delay. `doc/design_review.rst`, section 6, gives the trade-off.
+
+The series cells are also sized for balance at vnear before layout. The balance bench
+runs the schematic through the code sweep deck of section 12 at each corner's supply
+and at vnear, and holds every legal code to rise and fall within 1.5% of each other at
+the nominal supply and VSDR rise and fall within 2%, half the limits of the
+specification's rf and vsdr_rf rows:
+
+    tclsh benches/balance.tcl CELL
+
+It prints a table per corner and a PASS or FAIL line per limit and corner that names the
+worst code, and exits non-zero when one fails. The dldc4_1 schematic gave the figures in
+the following table (`tclsh benches/balance.tcl dldc4_1` at commit 0da1f93, about four
+minutes on one core). The worst codes are 12 at tt (0.95% and 0.51%) and 11 and 0 at ss
+(0.50% and 0.81%).
+
+| Code | tt rise/fall (ns) | tt VSDR rise/fall | tt rf, VSDR (%) | ss rise/fall (ns) | ss VSDR rise/fall | ss rf, VSDR (%) |
+|---|---|---|---|---|---|---|
+| 0 | 0.9331/0.9266 | 29.442/29.345 | 0.70, 0.33 | 1.6016/1.5971 | 8.826/8.755 | 0.28, 0.81 |
+| 1 | 1.0226/1.0157 | 28.848/28.758 | 0.67, 0.31 | 1.7469/1.7417 | 8.695/8.630 | 0.30, 0.75 |
+| 2 | 1.0224/1.0151 | 30.418/30.347 | 0.71, 0.23 | 1.7533/1.7479 | 9.059/8.995 | 0.31, 0.71 |
+| 3 | 1.1282/1.1203 | 29.462/29.399 | 0.70, 0.21 | 1.9206/1.9139 | 8.889/8.831 | 0.35, 0.64 |
+| 4 | 1.0685/1.0601 | 32.731/32.702 | 0.78, 0.09 | 1.8442/1.8379 | 9.447/9.390 | 0.34, 0.60 |
+| 5 | 1.2211/1.2119 | 31.126/31.099 | 0.75, 0.09 | 2.0876/2.0798 | 9.178/9.129 | 0.37, 0.54 |
+| 6 | 1.2396/1.2298 | 33.198/33.200 | 0.79, 0.01 | 2.1263/2.1184 | 9.728/9.681 | 0.37, 0.48 |
+| 7 | 1.4310/1.4196 | 31.326/31.338 | 0.79, 0.04 | 2.4258/2.4153 | 9.430/9.392 | 0.43, 0.40 |
+| 8 | 1.2516/1.2404 | 46.553/46.667 | 0.90, 0.24 | 2.2071/2.1986 | 11.073/11.032 | 0.39, 0.37 |
+| 9 | 1.5654/1.5526 | 43.134/43.219 | 0.82, 0.20 | 2.7263/2.7152 | 10.549/10.515 | 0.41, 0.32 |
+| 10 | 1.6344/1.6202 | 49.125/49.283 | 0.87, 0.32 | 2.8569/2.8459 | 11.762/11.732 | 0.39, 0.25 |
+| 11 | 2.1764/2.1572 | 44.624/44.782 | 0.89, 0.35 | 3.7416/3.7230 | 11.074/11.060 | 0.50, 0.13 |
+| 12 | 2.1276/2.1076 | 60.612/60.923 | 0.94, 0.51 | 3.7690/3.7556 | 13.037/13.022 | 0.35, 0.12 |
+| 13 | 3.5732/3.5402 | 51.279/51.541 | 0.93, 0.51 | 6.2172/6.1886 | 11.427/11.428 | 0.46, 0.01 |
+| 14 | 5.7534/5.7070 | 68.328/68.647 | 0.81, 0.47 | 9.7850/9.7554 | 14.972/14.980 | 0.30, 0.05 |
+
+The completion decoders of a series cell must switch on one side of the threshold of
+the inverter that reads the node at both supplies, so that a hold that speeds an edge at
+1.8 V does not slow it at vnear. The decoder bench forces each CSI node with a source,
+sweeps it at both supplies and corners, and compares the input at which the reader, the
+NAND that drives G and the NOR that drives H cross half the supply:
+
+    tclsh benches/decoders.tcl CELL
+
+On dldc4_1 every decoder of N1 and N2 switches below IV0 or IV3, the NAND at 43.6% and
+46.1% of the supply against 46.4% and 47.8% at tt (1.8 V and 1.0 V), 45.0% and 47.4%
+against 48.1% and 50.2% at ss, and the NOR at 42.5%, 46.1%, 44.3% and 47.4%
+(commit 0da1f93).
 
 ## 7. Pins
 
