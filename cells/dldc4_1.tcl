@@ -45,18 +45,18 @@ set track_high 1.86
 
 # Devices           P width  N width  P fingers  gate length
 array set stage {
-    IV1             {0.95    0.45     2          0.15}
+    IV1             {0.65    0.45     2          0.15}
     IV2             {0.95    0.45     2          0.15}
     IV0             {0.95    0.55     2          0.15}
     IV3             {0.95    0.55     2          0.15}
     SW              {0.45    0.42     1          0.15}
     INV             {0.45    0.42     1          0.15}
 }
+set clamp_sizes {0.95 0.45}
 set cap_p {0.95 0.60}
 set cap_n {0.55 0.50}
-# completion paths on N1 and N2; the holds differ for balance (see the CDL)
-set completion_sizes {gate_p 0.45 gate_n 0.45 nor_p 0.60 nor_n 0.45 hold_p 0.95 hold_n 0.50}
-set completion_sizes2 {gate_p 0.45 gate_n 0.45 nor_p 0.60 nor_n 0.45 hold_p 0.45 hold_n 0.45}
+# Completion paths, alike on N1 and N2
+set completion_sizes {gate_p 0.45 gate_n 0.45 nor_p 0.45 nor_n 0.45 hold_p 0.45 hold_n 0.45}
 
 #-----------------------------------------------------------------------------
 # Helpers
@@ -119,35 +119,49 @@ proc stage {name kind x order} {
     return [list $columns $gates]
 }
 
-# Virtual rail clamp and a driver in one strip, every gate on the driver's
-# input: P  V | clamp | VPWR | driver | OUT | driver | VPWR
-#        N  V | clamp | VGND | driver | OUT
+# Virtual rail clamp beside a driver, every gate on the driver's input:
+#   P  V | clamp | VPWR    VPWR | driver | OUT | driver | VPWR
+#   N  V | clamp | VGND    VGND | driver | OUT
 # The clamp holds the rail at its supply while the switch is open and lets
-# go when the input moves, one driver delay before the switch closes.
-# Returns {columns gates} of the P strip.
+# go when the input moves, one driver delay before the switch closes. The
+# clamp has its own strip because a trimmed driver is narrower than the
+# clamp. Returns {columns gates} of the P strips.
 proc driver {name kind clamp x} {
     variable stage
+    variable clamp_sizes
+    variable gap
     lassign $stage($kind) pw nw fingers l
+    lassign $clamp_sizes cpw cnw
     if {$fingers != 2} {
         error "driver $kind has $fingers PMOS fingers where its strip draws 2"
     }
-    lassign [strip pfet $pw $x [pcentre $pw] \
-                 [list MRP$clamp $l MP$name $l MP${name}B $l]] columns gates
-    strip nfet $nw $x [ncentre $nw] [list MRN$clamp $l MN$name $l]
-    lassign $columns rail vdd out vdd_b
-    lassign $gates clamp_gate first second
-    supply $vdd $pw p
-    supply $vdd $nw n
+
+    # clamp pair
+    lassign [strip pfet $cpw $x [pcentre $cpw] [list MRP$clamp $l]] columns gates
+    strip nfet $cnw $x [ncentre $cnw] [list MRN$clamp $l]
+    lassign $columns rail vdd
+    set clamp_gate [lindex $gates 0]
+    supply $vdd $cpw p
+    supply $vdd $cnw n
+    rect poly [expr {$clamp_gate - 0.075}] [expr {[ncentre $cnw] + $cnw / 2.0}] \
+              [expr {$clamp_gate + 0.075}] [expr {[pcentre $cpw] - $cpw / 2.0}]
+
+    # driver
+    set x [expr {$vdd + $gap}]
+    lassign [strip pfet $pw $x [pcentre $pw] [list MP$name $l MP${name}B $l]] columns gates
+    strip nfet $nw $x [ncentre $nw] [list MN$name $l]
+    lassign $columns vdd_a out vdd_b
+    lassign $gates first second
+    supply $vdd_a $pw p
+    supply $vdd_a $nw n
     supply $vdd_b $pw p
     rect locali [expr {$out - 0.085}] [ncentre $nw] [expr {$out + 0.085}] [pcentre $pw]
     set ntop [expr {[ncentre $nw] + $nw / 2.0}]
-    foreach gate [list $clamp_gate $first] {
-        rect poly [expr {$gate - 0.075}] $ntop [expr {$gate + 0.075}] [expr {[pcentre $pw] - $pw / 2.0}]
-    }
+    rect poly [expr {$first - 0.075}] $ntop [expr {$first + 0.075}] [expr {[pcentre $pw] - $pw / 2.0}]
     rect poly [expr {$second - 0.075}] [expr {$ntop + 0.075}] [expr {$second + 0.075}] \
               [expr {[pcentre $pw] - $pw / 2.0}]
     rect poly [expr {$clamp_gate - 0.075}] 1.225 [expr {$second + 0.075}] 1.375
-    return [list $columns $gates]
+    return [list [list $rail $vdd $vdd_a $out $vdd_b] [list $clamp_gate $first $second]]
 }
 
 # Tie column on the first site clear of a device column at x. Returns the
@@ -327,7 +341,7 @@ met1_path [list $far $hop_high $far $y_n1]
 
 # IV1 and the clamps; the clamp column keeps its VN1 pad clear of A1's
 lassign [driver V1 IV1 1 [expr {$a1_up + $pad_off}]] columns gates
-lassign $columns vp1_clamp - a1
+lassign $columns vp1_clamp - - a1
 rect poly [expr {$a - 0.135}] 1.225 [lindex $gates 0] 1.375
 mcon $a1 $y_a1_high h
 rect metal1 [expr {$a1_up - 0.07}] [expr {$y_a1_high - 0.07}] $a1 [expr {$y_a1_high + 0.07}]
@@ -570,7 +584,7 @@ mcon $b1_drop $y_b1 h
 rect metal1 $out_edge [expr {$y_b1 - 0.07}] $b1_drop [expr {$y_b1 + 0.07}]
 met1_path [list $vp2_down $y_vp2_nmos $b1_drop $y_vp2_nmos $b1_drop $y_vp2]
 lassign [driver V2 IV2 2 [expr {$b1_drop + 0.60}]] columns gates
-lassign $columns vp2_clamp - c1
+lassign $columns vp2_clamp - - c1
 rect poly [expr {$b1_drop - 0.135}] 1.225 [lindex $gates 0] 1.375
 
 # CSI2 switch: VP2 | C1 | N2, with C1 along the channel from the driver to a
@@ -588,7 +602,7 @@ rect metal1 $n_vn2_0 [expr {$y_vn1 - 0.115}] $vp2 [expr {$y_vn1 + 0.025}]
 # Completion path on N2
 #-----------------------------------------------------------------------------
 
-set hold2 [completion_after 2 $gate $n2 $completion_sizes2]
+set hold2 [completion_after 2 $gate $n2 $completion_sizes]
 set node_track $dolay::complete::node_track
 
 #-----------------------------------------------------------------------------
