@@ -30,11 +30,16 @@ proc dolay::recipe::width {value} {
 }
 
 # Well tie column with its left edge at x. Returns the span of x that device
-# diffusion must keep out of.
+# diffusion must keep out of. Inside a mirrored body the column is recorded
+# where it is drawn, and the span stays in the body's own frame.
 proc dolay::recipe::tie {x} {
     variable ties
-    dolay::row::columns [concat $ties [list $x]]
-    lappend ties $x
+    set left $x
+    if {$dolay::wire::axis ne ""} {
+        set left [expr {[dolay::wire::flip $x] - $dolay::row::site}]
+    }
+    dolay::row::columns [concat $ties [list $left]]
+    lappend ties $left
     dolay::row::tie $x
     return [dolay::row::keepout $x]
 }
@@ -44,6 +49,10 @@ proc dolay::recipe::pin {name x y1 y2 {width ""}} {
     variable pins
     set box [dolay::wire::strip $name $x $y1 $y2 $width]
     dolay::wire::rect locali {*}$box
+    if {$dolay::wire::axis ne ""} {
+        lassign $box x1 y1 x2 y2
+        set box [list [dolay::wire::flip $x2] $y1 [dolay::wire::flip $x1] $y2]
+    }
     dict lappend pins $name [list locali {*}$box]
 }
 

@@ -7,20 +7,18 @@ set yp 2.22
 set yn 0.485
 
 # met1 levels
-set y_vp1     2.225
-set y_vp2     1.82
-set y_vn1     0.50
 set y_b1      1.195
 set y_a1      0.51
 set y_a1_high 0.85
 set y_n1      1.53
 
-# met1 levels of VN1 and VP2 where they cross to the far source strip, clear
-# of the supply rails
-set y_vn1_pmos 0.87
-set y_vn1_nmos 1.53
-set y_vp2_inv  2.225
-set y_vp2_nmos 1.87
+# Virtual rails at the clamps, the switches and across the code banks
+set y_rail_p  2.225
+set y_rail_n  0.50
+
+# Virtual rails over the sources, one level each on both sides
+array set y_vp {1 2.225 2 1.87}
+array set y_vn {1 0.50  2 0.85}
 
 # li1 levels of the wires that pass under a pin strip
 set hop_high 2.21
@@ -32,16 +30,26 @@ set pin_low  1.105
 set pin_high 1.955
 
 # Contact column centre to gate edge, gap between strips, a met1 pad centre
-# to the track of a pin, and the pitch of pins in the code bank
-set reach    0.145
-set gap      0.56
-set pad_off  0.43
+# to the track of a pin, and the pitch of the pins of a code bank
+set reach      0.145
+set gap        0.56
+set pad_off    0.43
 set bank_pitch 0.92
 
-# met1 tracks of the code and inverted code across the inverters
-set track_low  0.84
-set track_mid  1.52
-set track_high 1.86
+# Code of a side in the channel: S of the outer and inner bit and SB of the
+# outer bit on poly lanes into the sources, SB of the inner bit on met1
+set lane_s_outer   1.80
+set lane_s_inner   1.35
+set lane_sb_outer  0.90
+set track_sb_inner 1.53
+
+# met1 tracks of the S lanes where they pass the other inverter of the side
+set track_s_outer  1.87
+set track_s_inner  0.85
+
+# Source length of each code bit, and the bits of each side, outer first
+array set length {0 4.80 1 2.40 2 1.20 3 0.60}
+array set side_bits {1 {2 1} 2 {3 0}}
 
 # Devices           P width  N width  P fingers  gate length
 array set stage {
@@ -209,52 +217,6 @@ proc poly_path  {points} { path poly 0.15 $points }
 proc li1_path   {points} { path locali 0.17 $points }
 proc met1_path  {points} { path metal1 0.14 $points }
 
-# Gates of one code bit joined below the PMOS strip down to y, or above the
-# NMOS strip up to y, across both gates and the column between them
-proc pgate_bar {left right y} {
-    rect poly $left [expr {$y - 0.075}] $right 1.87
-}
-proc ngate_bar {left right y} {
-    rect poly $left 0.82 $right [expr {$y + 0.075}]
-}
-
-# Inverter whose input arrives on a poly bar at y over its supply column.
-# Returns {supply output}.
-proc code_inverter {bit x y} {
-    lassign [stage I$bit INV $x sd] columns gates
-    lassign $columns supply output
-    rect poly $supply [expr {$y - 0.165}] [expr {[lindex $gates 0] + 0.075}] [expr {$y + 0.165}]
-    return [list $supply $output]
-}
-
-# One code line leaves its met1 track for the inverter at its end, and the
-# output of the inverter before takes the track over. The code runs in li1
-# from its pad on the track to y_in, the inverted code from the output
-# column at y_out to its pad. Returns the supply column of the inverter.
-proc exchange {output track y_in y_out} {
-    set drop [expr {$output + 0.34}]
-    set rise [expr {$drop + 0.43}]
-    set supply [expr {$rise + 0.34}]
-    mcon $drop $track h
-    li1_path [list $drop $track $drop $y_in $supply $y_in]
-    polycon $supply $y_in
-    li1_path [list $output $y_out $rise $y_out $rise $track]
-    mcon $rise $track h
-    return $supply
-}
-
-# Gate span of the devices between two contact columns
-proc span {left right} {
-    variable reach
-    list [expr {$left + $reach}] [expr {$right - $reach}]
-}
-
-# A code lane of the bank meets its pin's contact
-proc lane_to_pad {x from to} {
-    rect poly [expr {$x - 0.135}] [expr {min($from, $to) - 0.075}] \
-              [expr {$x + 0.135}] [expr {max($from, $to) + 0.075}]
-}
-
 #-----------------------------------------------------------------------------
 # Completion path on N1, mirrored so that its input faces IV1
 #-----------------------------------------------------------------------------
@@ -345,244 +307,259 @@ lassign $columns vp1_clamp - - a1
 rect poly [expr {$a - 0.135}] 1.225 [lindex $gates 0] 1.375
 mcon $a1 $y_a1_high h
 rect metal1 [expr {$a1_up - 0.07}] [expr {$y_a1_high - 0.07}] $a1 [expr {$y_a1_high + 0.07}]
-mcon $vp1_clamp $y_vp1 h
-mcon $vp1_clamp $y_vn1 h
+mcon $vp1_clamp $y_rail_p h
+mcon $vp1_clamp $y_rail_n h
 
 # CSI1 switch: VP1 | A1 | N1, with A1 along the channel from the driver to a
 # poly contact before the switch
 lassign [csi_switch 1 [expr {[lindex $columns end] + $gap}] $a1 0.28] sw1_vp n1
 mcon $n1 $y_n1 h
 rect metal1 $far [expr {$y_n1 - 0.07}] $n1 [expr {$y_n1 + 0.07}]
-mcon $sw1_vp $y_vp1 h
-mcon $sw1_vp $y_vn1 h
+mcon $sw1_vp $y_rail_p h
+mcon $sw1_vp $y_rail_n h
 
 #-----------------------------------------------------------------------------
-# PMOS sources of both CSIs
+# Code banks and sources
 #-----------------------------------------------------------------------------
 
-# VP1 | S0 | VPWR | tie | VPWR | S0 | VP2 | S1 | VPWR | S1 | VP1 | tie | VP1
-# | S2 | VPWR | S2 | VP2 | S3 | VPWR | S3 | VP1, with the code on poly lanes
-# below the strips. S3 is nearest the code pins and takes the top lane.
+# Each CSI has a side of its own between its switch and the centre tie: the
+# pins and inverters of two code bits, then the sources of those two bits
+# for both CSIs, PMOS stacked over NMOS. The side of CSI2 is the mirror image
+# of that of CSI1 about the centre tie, so every virtual rail taps two
+# columns on its own side and two on the other:
+#   P  S_o S_i | I_i I_o | VPk S_o VPWR S_o VPk' | tie | VPk' S_i VPWR S_i VPk
+#   N                    | VNk S_o VGND S_o VNk' | tie | VNk' S_i VGND S_i VNk
+# Places are given in the frame of the side of CSI1, code at the left.
+
+# Largest x track at or left of x
+proc track_below {x} {
+    set found [track $x]
+    if {$found > $x + 1e-9} {
+        set found [expr {$found - 0.46}]
+    }
+    return $found
+}
+
+# Column places of a side whose inner source column is at c4, worked out
+# towards the code
+proc side_plan {outer inner c4} {
+    variable length
+    variable bank_pitch
+    variable pad_off
+    set lo $length($outer)
+    set li $length($inner)
+    dict set plan c4  $c4
+    dict set plan c3  [expr {$c4 - 0.29 - $li}]
+    dict set plan c2b [expr {$c4 - 0.58 - 2 * $li}]
+    set tie [expr {floor(([dolay::row::um [dict get $plan c2b]] - 147) / 92.0) * 0.46}]
+    dict set plan tie $tie
+    dict set plan c2a [expr {$tie - 0.275}]
+    dict set plan c1  [expr {$tie - 0.565 - $lo}]
+    dict set plan c0  [expr {$tie - 0.855 - 2 * $lo}]
+
+    # vias of the code, inverters and pins
+    set x [dict get $plan c0]
+    foreach {key step} {s_inner_down 0.44 sb_outer_pad 0.44 out_outer 0.42
+                        vpwr_outer 0.44 s_outer_down 0.42 s_inner_up 0.55
+                        sb_inner_pad 0.42 out_inner 0.34 vpwr_inner 0.44
+                        s_outer_up 0.42} {
+        set x [expr {$x - $step}]
+        dict set plan $key $x
+    }
+    set inner_pin [track_below [expr {$x - 0.86}]]
+    dict set plan pin_inner $inner_pin
+    dict set plan pin_outer [expr {$inner_pin - $bank_pitch}]
+    dict set plan near [expr {$inner_pin - $bank_pitch - $pad_off}]
+    dict set plan near_n [expr {$inner_pin - $bank_pitch - 2 * $pad_off}]
+    dict set plan far [expr {$inner_pin + $pad_off}]
+    dict set plan far_n [expr {$inner_pin + 2 * $pad_off}]
+    return $plan
+}
+
+# Rail contact of a source column: met1 on the contact itself, or on li1
+# stepped into the channel
+proc rail_tap {column py ny} {
+    variable yp
+    variable yn
+    if {abs($py - $yp) > 0.01} {
+        rect locali [expr {$column - 0.085}] $py [expr {$column + 0.085}] $yp
+    }
+    mcon $column $py h
+    if {abs($ny - $yn) > 0.02} {
+        rect locali [expr {$column - 0.085}] $yn [expr {$column + 0.085}] $ny
+    }
+    mcon $column $ny h
+}
+
+# Horizontal met1 of a rail from x1 to x2 at y
+proc rail_run {x1 x2 y} {
+    rect metal1 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}]
+}
+
+# One side: own is the CSI whose rails come in with the code, axis the
+# centre of the centre tie
+proc side {own plan axis} {
+    variable side_bits
+    variable length
+    variable yp
+    variable yn
+    variable y_vp
+    variable y_vn
+    variable y_rail_p
+    variable y_rail_n
+    variable y_b1
+    variable hop_high
+    variable hop_mid
+    variable hop_low
+    variable pin_low
+    variable pin_high
+    variable lane_s_outer
+    variable lane_s_inner
+    variable lane_sb_outer
+    variable track_sb_inner
+    variable track_s_outer
+    variable track_s_inner
+    set other [expr {3 - $own}]
+    lassign $side_bits($own) outer inner
+    set lo $length($outer)
+    set li $length($inner)
+    dict with plan {}
+
+    # sources
+    strip pfet 0.45 $c0 $yp [list MP${own}S$outer $lo MP${other}S$outer $lo]
+    strip nfet 0.42 $c0 $yn [list MN${own}S$outer $lo MN${other}S$outer $lo]
+    strip pfet 0.45 $c2b $yp [list MP${other}S$inner $li MP${own}S$inner $li]
+    strip nfet 0.42 $c2b $yn [list MN${other}S$inner $li MN${own}S$inner $li]
+    foreach column [list $c1 $c3] {
+        supply $column 0.45 p
+        supply $column 0.42 n
+    }
+    tie $tie
+
+    # code plates under the PMOS and over the NMOS gates of each bit
+    rect poly [expr {$c0 + 0.145}] 1.725 [expr {$c2a - 0.145}] 1.875
+    rect poly [expr {$c0 + 0.145}] 0.815 [expr {$c2a - 0.145}] 0.975
+    rect poly [expr {$c2b + 0.145}] 1.725 [expr {$c4 - 0.145}] 1.875
+    rect poly [expr {$c2b + 0.145}] 0.815 [expr {$c4 - 0.145}] 0.975
+
+    # Virtual rails. The own rails come in at the levels of the bank and
+    # take their source levels on the way to the other side's sources.
+    rail_tap $c0 $y_rail_p $y_rail_n
+    rail_tap $c4 $y_vp($own) $y_vn($own)
+    rail_tap $c2a $y_vp($other) $y_vn($other)
+    rail_tap $c2b $y_vp($other) $y_vn($other)
+    set step [expr {$c2a - 0.40}]
+    foreach {from bank level} [list $far $y_rail_p $y_vp($own) $far_n $y_rail_n $y_vn($own)] {
+        rail_run $from $step $bank
+        rect metal1 [expr {$step - 0.07}] [expr {min($bank, $level) - 0.07}] \
+                    [expr {$step + 0.07}] [expr {max($bank, $level) + 0.07}]
+        rail_run $step $axis $level
+    }
+    rail_run $c2a $axis $y_vp($other)
+    rail_run $c2a $axis $y_vn($other)
+
+    # rails and B1 under and over the pins in li1
+    mcon $near $hop_high h
+    li1_path [list $near $hop_high $far $hop_high]
+    mcon $far $hop_high h
+    mcon $near_n $hop_low h
+    li1_path [list $near_n $hop_low $far_n $hop_low]
+    mcon $far_n $hop_low h
+    met1_path [list $near $y_b1 $near $hop_mid]
+    mcon $near $hop_mid h
+    li1_path [list $near $hop_mid $far $hop_mid]
+    mcon $far $hop_mid h
+    met1_path [list $far $hop_mid $far $y_b1]
+    rail_run $far $axis $y_b1
+
+    # pins
+    pin S$outer $pin_outer $pin_low $pin_high
+    polycon $pin_outer 1.79
+    pin S$inner $pin_inner $pin_low $pin_high
+    polycon $pin_inner 1.27
+
+    # inverters
+    lassign [stage I$inner INV $vpwr_inner sd] columns gates
+    lassign [stage I$outer INV $vpwr_outer sd] columns gates
+
+    # S of the outer bit: under the inner pin, over the inner inverter on
+    # met1, through its own inverter gate into the outer sources
+    rect poly $pin_outer [expr {$lane_s_outer - 0.075}] $s_outer_up [expr {$lane_s_outer + 0.075}]
+    foreach x [list $s_outer_up $s_outer_down] {
+        polycon $x 1.72 h
+        rect locali [expr {$x - 0.085}] 1.72 [expr {$x + 0.085}] $track_s_outer
+        mcon $x $track_s_outer h
+    }
+    rail_run $s_outer_up $s_outer_down $track_s_outer
+    rect poly $s_outer_down [expr {$lane_s_outer - 0.075}] [expr {$c2a - 0.145}] \
+              [expr {$lane_s_outer + 0.075}]
+
+    # S of the inner bit: through its inverter gate, over the outer inverter
+    # on met1, under the outer sources and the tie to a stub on its gates
+    rect poly $pin_inner 1.195 $s_inner_up 1.345
+    polycon $s_inner_up 1.27 h
+    rect locali [expr {$s_inner_up - 0.085}] $track_s_inner [expr {$s_inner_up + 0.085}] 1.27
+    mcon $s_inner_up $track_s_inner h
+    rail_run $s_inner_up $s_inner_down $track_s_inner
+    mcon $s_inner_down $track_s_inner h
+    rect locali [expr {$s_inner_down - 0.085}] $track_s_inner [expr {$s_inner_down + 0.085}] $lane_s_inner
+    polycon $s_inner_down $lane_s_inner h
+    set stub [expr {$c2b + 0.22}]
+    rect poly $s_inner_down [expr {$lane_s_inner - 0.075}] [expr {$stub + 0.075}] \
+              [expr {$lane_s_inner + 0.075}]
+    rect poly [expr {$stub - 0.075}] [expr {$lane_s_inner - 0.075}] [expr {$stub + 0.075}] 1.80
+
+    # SB of the outer bit on a poly lane into its gates
+    rect locali $out_outer [expr {$lane_sb_outer - 0.085}] $sb_outer_pad \
+                [expr {$lane_sb_outer + 0.085}]
+    polycon $sb_outer_pad $lane_sb_outer h
+    rect poly $sb_outer_pad 0.815 [expr {$c2a - 0.145}] 0.975
+
+    # SB of the inner bit on met1 to a drop beside the stub of S
+    set drop [expr {$stub + 0.45}]
+    rect locali $out_inner [expr {$track_sb_inner - 0.085}] $sb_inner_pad \
+                [expr {$track_sb_inner + 0.085}]
+    mcon $sb_inner_pad $track_sb_inner h
+    rail_run $sb_inner_pad $drop $track_sb_inner
+    mcon $drop $track_sb_inner h
+    rect locali [expr {$drop - 0.085}] 0.97 [expr {$drop + 0.085}] $track_sb_inner
+    polycon $drop 0.97 h
+}
+
+# CSI1 side after the tie that follows its switch, with the centre tie
+# after its sources
 set x [tie_after [expr {$n1 + 0.30}]]
-lassign [strip pfet 0.45 $x $yp {MP1S0 4.80}] first
-set x [tie_after [lindex $first end]]
-lassign [strip pfet 0.45 $x $yp \
-             {MP2S0 4.80 MP2S1 2.40 MP1S1 2.40}] second
-set tie_s1 [tie_after [lindex $second end]]
-set x [expr {$tie_s1 + 0.60}]
-lassign [strip pfet 0.45 $x $yp \
-             {MP1S2 1.20 MP2S2 1.20 MP2S3 0.60 MP1S3 0.60}] third
-lassign $first  p_vp1_0 p_vpwr_0
-lassign $second p_vpwr_1 p_vp2_0 p_vpwr_2 p_vp1_1
-lassign $third  p_vp1_2 p_vpwr_3 p_vp2_1 p_vpwr_4 p_vp1_3
-foreach column [list $p_vpwr_0 $p_vpwr_1 $p_vpwr_2 $p_vpwr_3 $p_vpwr_4] {
-    supply $column 0.45 p
+lassign $side_bits(1) outer inner
+set plan [side_plan $outer $inner 100.0]
+set shift [expr {ceil(([dolay::row::um $x] - [dolay::row::um [dict get $plan near_n]]) / 92.0) * 0.46}]
+set plan1 [side_plan $outer $inner [expr {100.0 + $shift}]]
+set c4 [dict get $plan1 c4]
+set centre [expr {[tie_after $c4] - 0.145 - 0.13 - 0.23}]
+side 1 $plan1 $centre
+
+# CSI2 side, mirrored about the centre tie
+lassign $side_bits(2) outer inner
+set plan2 [side_plan $outer $inner $c4]
+mirrored $centre {
+    side 2 $plan2 $centre
 }
-foreach column [list $p_vp1_0 $p_vp1_1 $p_vp1_2 $p_vp1_3] {
-    mcon $column $y_vp1 h
-}
-foreach column [list $p_vp2_0 $p_vp2_1] {
-    rect locali [expr {$column - 0.085}] $y_vp2 [expr {$column + 0.085}] $yp
-    mcon $column $y_vp2 h
-}
+set edge2 [expr {2 * $centre - [dict get $plan2 near_n]}]
+set near2 [expr {2 * $centre - [dict get $plan2 near]}]
 
-# VP1 runs on at y 0.50 under part of the strip. VN1 and VP2 cross to the
-# far source strip and load the falling edge of X, and this branch gives the
-# rising edge as much, which keeps rise and fall within 1.5% at every code.
-rect locali [expr {$p_vp1_0 - 0.085}] $y_vn1 [expr {$p_vp1_0 + 0.085}] $yp
-mcon $p_vp1_0 $y_vn1 h
-rect metal1 [expr {$p_vp1_0 - 0.145}] 0.43 [expr {$p_vp1_0 + 16.8}] 0.57
-
-# Code lanes: S3 right under its gates, S2 and S1 lower, S0 lowest. S1 and
-# S0 rise to the levels that pass a tie column (0.925 to 1.445) before the
-# second strip.
-pgate_bar {*}[span $p_vp2_1 $p_vp1_3] 1.79
-pgate_bar {*}[span $p_vp1_2 $p_vp2_1] 1.34
-pgate_bar {*}[span $p_vp2_0 $p_vp1_1] 1.36
-pgate_bar {*}[span $p_vp1_0 $p_vpwr_0] 1.00
-pgate_bar {*}[span $p_vpwr_1 $p_vp2_0] 1.00
-poly_path [list [expr {$p_vpwr_0 - $reach}] 1.00 [expr {$p_vpwr_1 + $reach}] 1.00]
-set jog_s0 [expr {$tie_s1 - 0.265}]
-set jog_s1 [expr {$jog_s0 + 0.36}]
-set x_last $p_vp1_3
-set step_s3 [expr {$x_last + 0.40}]
-set step_s2 [expr {$step_s3 + 0.36}]
-set step_s1 [expr {$step_s2 + 0.36}]
-
-#-----------------------------------------------------------------------------
-# Code pins
-#-----------------------------------------------------------------------------
-
-# S0, S1, S2 and S3 side by side. Nothing but VP2, VN1 and B1 passes the
-# bank, in li1 above and below the strips. Each code line leaves its pin on
-# a poly lane both ways, to the PMOS sources on the left and to its inverter
-# on the right; the lanes keep their order and step round the contacts.
-set vp2_in  [expr {$x_last + $pad_off}]
-set vn1_in  [expr {$x_last + $pad_off}]
-set b1_in   [expr {$vn1_in + $pad_off}]
-set p0 [track [expr {max($step_s1 + 0.42, $b1_in + $pad_off)}]]
-set p1 [expr {$p0 + $bank_pitch}]
-set p2 [expr {$p1 + $bank_pitch}]
-set p3 [expr {$p2 + $bank_pitch}]
-set out_edge [expr {$p3 + $pad_off}]
-set vn1_out  [expr {$out_edge + $pad_off}]
-
-foreach {name x y} [list S0 $p0 1.34 S1 $p1 1.70 S2 $p2 1.79 S3 $p3 1.79] {
-    pin $name $x $pin_low $pin_high
-    polycon $x $y
-}
-
-# VP1 ends at the last PMOS column; VP2, VN1 and B1 pass under the strips
-met1_path [list $p_vp2_0 $y_vp2 $vp2_in $y_vp2 $vp2_in $hop_high]
-mcon $vp2_in $hop_high h
-li1_path [list $vp2_in $hop_high $out_edge $hop_high]
-mcon $out_edge $hop_high h
-set vn1_up [expr {$n1 + 0.30}]
-rect metal1 $vp1_clamp [expr {$y_vn1 - 0.115}] [expr {$vn1_up + 0.07}] [expr {$y_vn1 + 0.025}]
-rect metal1 [expr {$vn1_up - 0.07}] [expr {$y_vn1 - 0.115}] [expr {$vn1_up + 0.07}] $y_vn1_pmos
-met1_path [list $vn1_up $y_vn1_pmos $vn1_in $y_vn1_pmos $vn1_in $hop_low]
-mcon $vn1_in $hop_low h
-li1_path [list $vn1_in $hop_low $vn1_out $hop_low]
-mcon $vn1_out $hop_low h
-rect metal1 $far [expr {$y_b1 - 0.07}] $b1_in [expr {$y_b1 + 0.07}]
-met1_path [list $b1_in $y_b1 $b1_in $hop_mid]
-mcon $b1_in $hop_mid h
-li1_path [list $b1_in $hop_mid $out_edge $hop_mid]
-mcon $out_edge $hop_mid h
-met1_path [list $out_edge $hop_mid $out_edge $y_b1]
-rect metal1 $vp1_clamp [expr {$y_vp1 - 0.025}] $x_last [expr {$y_vp1 + 0.115}]
-
-# code lanes from the sources to the pins and on
-poly_path [list [expr {$p_vp2_0 - $reach}] 1.00 $jog_s0 1.00 $jog_s0 0.44 $p0 0.44]
-poly_path [list [expr {$p_vp1_1 - $reach}] 1.36 $jog_s1 1.36 $jog_s1 0.89 \
-                $step_s1 0.89 $step_s1 1.79 $p1 1.79]
-poly_path [list [expr {$p_vp2_1 - $reach}] 1.34 $step_s2 1.34 $step_s2 2.15 $p2 2.15]
-poly_path [list [expr {$p_vp1_3 - $reach}] 1.79 $step_s3 1.79 $step_s3 2.51 $p3 2.51]
-lane_to_pad $p0 0.44 1.34
-lane_to_pad $p1 1.79 0.98
-lane_to_pad $p2 2.15 1.34
-lane_to_pad $p3 2.51 1.79
-
-#-----------------------------------------------------------------------------
-# Code inverters
-#-----------------------------------------------------------------------------
-
-# The lanes of S0, S1 and S3 go up to met1 tracks, S2 runs on in poly to the
-# first inverter
-set up_s0 [expr {$vn1_out + $pad_off}]
-set jog_s1b [expr {$up_s0 + 0.45}]
-set up_s1 [expr {$jog_s1b + 0.09}]
-set up_s3 [expr {$up_s1 + 0.50}]
-poly_path [list $p0 0.44 $up_s0 0.44]
-polycon $up_s0 0.44 h
-li1_path [list $up_s0 0.44 $up_s0 $track_low]
-mcon $up_s0 $track_low h
-poly_path [list $p1 0.98 $jog_s1b 0.98 $jog_s1b 0.80 $up_s1 0.80]
-polycon $up_s1 0.80 h
-li1_path [list $up_s1 0.80 $up_s1 $track_mid]
-mcon $up_s1 $track_mid h
-poly_path [list $p3 1.79 $up_s3 1.79]
-polycon $up_s3 1.79 h
-mcon $up_s3 $track_high h
-
-set x [tie_after [expr {$up_s3 + 0.05}]]
-poly_path [list $p2 1.34 $x 1.34]
-lassign [code_inverter 2 $x 1.34] - out2
-set x [exchange $out2 $track_low 1.18 $hop_low]
-lassign [code_inverter 0 $x 1.18] - out0
-set x [exchange $out0 $track_mid 1.18 $track_high]
-lassign [code_inverter 1 $x 1.18] - out1
-set x [exchange $out1 $track_high 1.52 2.20]
-lassign [code_inverter 3 $x 1.52] - out3
-
-# met1 tracks across the inverters: each code line ends at the contact of
-# its inverter, where the inverted code of the inverter before takes over
-set drop0 [expr {$out2 + 0.34}]
-set drop1 [expr {$out0 + 0.34}]
-set drop3 [expr {$out1 + 0.34}]
-rect metal1 $up_s0 [expr {$track_low - 0.07}] $drop0 [expr {$track_low + 0.07}]
-rect metal1 $up_s1 [expr {$track_mid - 0.07}] $drop1 [expr {$track_mid + 0.07}]
-rect metal1 $up_s3 [expr {$track_high - 0.07}] $drop3 [expr {$track_high + 0.07}]
-
-#-----------------------------------------------------------------------------
-# NMOS sources of both CSIs
-#-----------------------------------------------------------------------------
-
-# The inverted code comes down to poly lanes above the strip, SB3 lowest
-set sb3_up [expr {$out3 + 0.40}]
-set sb2_up [expr {$sb3_up + 0.55}]
-set sb1_up [expr {$sb2_up + 0.55}]
-set sb0_up [expr {$sb1_up + 0.50}]
-rect metal1 [expr {$drop0 + 0.43}] [expr {$track_low - 0.07}] $sb2_up [expr {$track_low + 0.07}]
-rect metal1 [expr {$drop1 + 0.43}] [expr {$track_mid - 0.07}] $sb0_up [expr {$track_mid + 0.07}]
-rect metal1 [expr {$drop3 + 0.43}] [expr {$track_high - 0.07}] $sb1_up [expr {$track_high + 0.07}]
-li1_path [list $out3 0.90 $sb3_up 0.90]
-polycon $sb3_up 0.90 h
-mcon $sb2_up $track_low h
-li1_path [list $sb2_up $track_low $sb2_up 1.32]
-polycon $sb2_up 1.32 h
-mcon $sb1_up $track_high h
-li1_path [list $sb1_up $track_high $sb1_up 1.74]
-polycon $sb1_up 1.74 h
-mcon $sb0_up $track_mid h
-li1_path [list $sb0_up $track_mid $sb0_up 2.16]
-polycon $sb0_up 2.16 h
-
-# VN1 | S3 | VGND | S3 | VN2 | S2 | VGND | S2 | VN1 | tie | VN1 | S1 | VGND
-# | S1 | VN2 | S0 | VGND | tie | VGND | S0 | VN1
-set x [expr {$sb0_up + 0.43}]
-lassign [strip nfet 0.42 $x $yn {MN1S3 0.60 MN2S3 0.60 MN2S2 1.20 MN1S2 1.20}] near_n
-set tie_n [tie_after [expr {[lindex $near_n end] + 0.46}]]
-lassign [strip nfet 0.42 $tie_n $yn {MN1S1 2.40 MN2S1 2.40 MN2S0 4.80}] mid_n
-set x [tie_after [lindex $mid_n end]]
-lassign [strip nfet 0.42 $x $yn {MN1S0 4.80}] far_n
-lassign $near_n n_vn1_0 n_vgnd_0 n_vn2_0 n_vgnd_1 n_vn1_1
-lassign $mid_n  n_vn1_2 n_vgnd_2 n_vn2_1 n_vgnd_3
-lassign $far_n  n_vgnd_4 n_vn1_3
-foreach column [list $n_vgnd_0 $n_vgnd_1 $n_vgnd_2 $n_vgnd_3 $n_vgnd_4] {
-    supply $column 0.42 n
-}
-foreach column [list $n_vn1_0 $n_vn1_1 $n_vn1_2 $n_vn1_3] {
-    rect locali [expr {$column - 0.085}] $yn [expr {$column + 0.085}] $y_vn1_nmos
-    mcon $column $y_vn1_nmos h
-}
-mcon $n_vn1_0 $y_vn1 h
-foreach column [list $n_vn2_0 $n_vn2_1] {
-    mcon $column $y_vn1 h
-}
-
-# Inverted code lanes; SB1 and SB0 step down to the tie levels
-set step_sb1 [expr {$n_vn1_1 + 0.37}]
-set step_sb0 [expr {$step_sb1 + 0.36}]
-ngate_bar {*}[span $n_vn1_0 $n_vn2_0] 0.90
-ngate_bar {*}[span $n_vn2_0 $n_vn1_1] 1.32
-ngate_bar {*}[span $n_vn1_2 $n_vn2_1] 1.00
-ngate_bar {*}[span $n_vn2_1 $n_vgnd_3] 1.36
-ngate_bar {*}[span $n_vgnd_4 $n_vn1_3] 1.36
-poly_path [list $sb3_up 0.90 [expr {$n_vn1_0 + $reach}] 0.90]
-poly_path [list $sb2_up 1.32 [expr {$n_vn2_0 + $reach}] 1.32]
-poly_path [list $sb1_up 1.74 $step_sb1 1.74 $step_sb1 1.00 [expr {$n_vn1_2 + $reach}] 1.00]
-poly_path [list $sb0_up 2.16 $step_sb0 2.16 $step_sb0 1.36 [expr {$n_vn2_1 + $reach}] 1.36]
-poly_path [list [expr {$n_vgnd_3 - $reach}] 1.36 [expr {$n_vgnd_4 + $reach}] 1.36]
-
-# rails across the inverters and the NMOS sources
-# VN2 also runs high and in the middle of the strip, to match VP2
-rect metal1 $vn1_out [expr {$y_vn1 - 0.115}] $n_vn1_0 [expr {$y_vn1 + 0.025}]
-rect metal1 $n_vn1_0 [expr {$y_vn1_nmos - 0.07}] $n_vn1_3 [expr {$y_vn1_nmos + 0.07}]
-set vp2_down [expr {$sb1_up + 0.36}]
-met1_path [list $out_edge $y_vp2_inv $vp2_down $y_vp2_inv $vp2_down $y_vp2_nmos]
+# rails of CSI1 from its clamp and switch to its bank
+rail_run $vp1_clamp [dict get $plan1 near] $y_rail_p
+rail_run $vp1_clamp [dict get $plan1 near_n] $y_rail_n
+rail_run $far [dict get $plan1 near] $y_b1
 
 #-----------------------------------------------------------------------------
 # IV2 with the clamps of CSI2, CSI2 switch
 #-----------------------------------------------------------------------------
 
-# B1 comes down from its met1 track to the driver's gates, and VP2 from
-# above the NMOS sources to its level at the clamp and the switch
-set b1_drop [expr {[tie_after $n_vn1_3] + 0.20}]
+# B1 comes down from its met1 track to the driver's gates
+set b1_drop [expr {[tie_after $edge2] + 0.20}]
 polycon $b1_drop 1.30
 mcon $b1_drop $y_b1 h
-rect metal1 $out_edge [expr {$y_b1 - 0.07}] $b1_drop [expr {$y_b1 + 0.07}]
-met1_path [list $vp2_down $y_vp2_nmos $b1_drop $y_vp2_nmos $b1_drop $y_vp2]
+rail_run $near2 $b1_drop $y_b1
 lassign [driver V2 IV2 2 [expr {$b1_drop + 0.60}]] columns gates
 lassign $columns vp2_clamp - - c1
 rect poly [expr {$b1_drop - 0.135}] 1.225 [lindex $gates 0] 1.375
@@ -591,12 +568,11 @@ rect poly [expr {$b1_drop - 0.135}] 1.225 [lindex $gates 0] 1.375
 # poly contact before the switch
 lassign [csi_switch 2 [expr {[lindex $columns end] + 0.80}] $c1 0.45] vp2 n2 gate
 foreach column [list $vp2_clamp $vp2] {
-    mcon $column $y_vp2 h
-    rect locali [expr {$column - 0.085}] $y_vp2 [expr {$column + 0.085}] $yp
-    mcon $column $y_vn1 h
+    mcon $column $y_rail_p h
+    mcon $column $y_rail_n h
 }
-met1_path [list $b1_drop $y_vp2 $vp2 $y_vp2]
-rect metal1 $n_vn2_0 [expr {$y_vn1 - 0.115}] $vp2 [expr {$y_vn1 + 0.025}]
+rail_run $near2 $vp2 $y_rail_p
+rail_run $edge2 $vp2 $y_rail_n
 
 #-----------------------------------------------------------------------------
 # Completion path on N2
