@@ -218,28 +218,7 @@ proc li1_path   {points} { path locali 0.17 $points }
 proc met1_path  {points} { path metal1 0.14 $points }
 
 #-----------------------------------------------------------------------------
-# Completion path on N1, mirrored so that its input faces IV1
-#-----------------------------------------------------------------------------
-
-# The IB column of the completion lands at ib1, its G and H contacts near
-# the left edge
-set ib1 5.72
-mirrored [expr {$ib1 / 2.0}] {
-    set hold1 [completion 1 0.0 $completion_sizes]
-}
-foreach key {input node_pad node contact} {
-    set comp1($key) [expr {$ib1 - [dict get $hold1 $key]}]
-}
-
-# A1 reaches the input gate from the right, below the IB contact
-set a1_drop [expr {$ib1 + 0.35}]
-rect poly [expr {$a1_drop - 0.135}] 1.475 [expr {$comp1(input) + 0.075}] 1.625
-polycon $a1_drop 1.55
-rect locali [expr {$a1_drop - 0.085}] $y_a1 [expr {$a1_drop + 0.085}] 1.55
-mcon $a1_drop $y_a1 h
-
-#-----------------------------------------------------------------------------
-# Shunt capacitors on N1 and IV0
+# Halves
 #-----------------------------------------------------------------------------
 
 # MOS capacitors from the top of the P band and the bottom of the N band,
@@ -266,57 +245,97 @@ proc shunt {prefix x} {
     return [list $centre $last]
 }
 
-lassign [shunt 1 [tie_after [expr {$a1_drop - 0.165}]]] cap1 x
-lassign [stage V0 IV0 [expr {$x + $gap}] sd] columns gates
-set b1 [lindex $columns end]
-rect poly $cap1 0.95 [expr {[lindex $gates end] + 0.075}] 1.37
-rect metal1 [expr {$cap1 - 0.115}] 1.115 [expr {$cap1 + 0.115}] [expr {$y_n1 + 0.095}]
+# One half in the frame of CSI1, from its completion path at the left edge to
+# its switch: shunt capacitors, the load inverter, the input column, the
+# driver beside the clamps and the switch. The input column holds pin A in
+# the half of CSI1, and pin X beside the drop of B1 in that of CSI2. comp
+# gives the places of the completion path, drawn by the caller with its input
+# facing the driver. Returns the places that the rails and B1 meet.
+proc half {k comp ib} {
+    variable gap
+    variable pad_off
+    variable pin_low
+    variable pin_high
+    variable hop_high
+    variable hop_mid
+    variable hop_low
+    variable y_a1
+    variable y_a1_high
+    variable y_n1
+    variable y_b1
+    variable y_rail_p
+    variable y_rail_n
+    set load [dict get {1 {V0 IV0} 2 {V3 IV3}} $k]
 
-#-----------------------------------------------------------------------------
-# A pin, IV1 with the clamps of CSI1, CSI1 switch
-#-----------------------------------------------------------------------------
+    # A1 reaches the input gate of the completion path below its IB contact
+    set drop [expr {$ib + 0.35}]
+    rect poly [expr {$drop - 0.135}] 1.475 [expr {[dict get $comp input] + 0.075}] 1.625
+    polycon $drop 1.55
+    rect locali [expr {$drop - 0.085}] $y_a1 [expr {$drop + 0.085}] 1.55
+    mcon $drop $y_a1 h
 
-# B1, A1 and N1 pass under the A strip in li1
-set a [track [expr {$b1 + 0.77}]]
-pin A $a $pin_low $pin_high
-polycon $a 1.30
-set near  [expr {$a - $pad_off}]
-set far   [expr {$a + $pad_off}]
-set a1_up [expr {$a + 0.95}]
+    # shunt capacitors and the load inverter, its output on an x track
+    lassign [shunt $k [tie_after [expr {$drop - 0.165}]]] cap x
+    set x [expr {[track [expr {$x + $gap + 0.88}]] - 0.88}]
+    lassign [stage {*}$load $x sd] columns gates
+    set out [lindex $columns end]
+    rect poly $cap 0.95 [expr {[lindex $gates end] + 0.075}] 1.37
+    rect metal1 [expr {$cap - 0.115}] 1.115 [expr {$cap + 0.115}] [expr {$y_n1 + 0.095}]
 
-li1_path [list $b1 $hop_mid $far $hop_mid]
-mcon $far $hop_mid h
-met1_path [list $far $hop_mid $far $y_b1]
+    # Input column. N and A1 pass it in li1, and so does the load output,
+    # to B1 on met1 or to pin X.
+    set a     [expr {$out + 0.92}]
+    set near  [expr {$a - $pad_off}]
+    set far   [expr {$a + $pad_off}]
+    set a1_up [expr {$a + 0.95}]
+    if {$k == 1} {
+        pin A $a $pin_low $pin_high
+        polycon $a 1.30
+        li1_path [list $out $hop_mid $far $hop_mid]
+        mcon $far $hop_mid h
+        met1_path [list $far $hop_mid $far $y_b1]
+        set input $a
+        set b1 $far
+    } else {
+        li1_path [list $out $hop_mid $a $hop_mid]
+        pin X $a [expr {$hop_mid - 0.085}] $pin_high
+        set input [expr {$a + 0.46}]
+        polycon $input 1.30
+        mcon $input $y_b1 h
+        set b1 $input
+    }
 
-rect metal1 $a1_drop [expr {$y_a1 - 0.07}] $near [expr {$y_a1 + 0.07}]
-mcon $near $hop_low h
-li1_path [list $near $hop_low $a1_up $hop_low]
-mcon $a1_up $hop_low h
-met1_path [list $a1_up $hop_low $a1_up $y_a1_high]
+    rect metal1 $drop [expr {$y_a1 - 0.07}] $near [expr {$y_a1 + 0.07}]
+    mcon $near $hop_low h
+    li1_path [list $near $hop_low $a1_up $hop_low]
+    mcon $a1_up $hop_low h
+    met1_path [list $a1_up $hop_low $a1_up $y_a1_high]
 
-rect metal1 $comp1(node_pad) [expr {$y_n1 - 0.07}] $near [expr {$y_n1 + 0.07}]
-met1_path [list $near $y_n1 $near $hop_high]
-mcon $near $hop_high h
-li1_path [list $near $hop_high $far $hop_high]
-mcon $far $hop_high h
-met1_path [list $far $hop_high $far $y_n1]
+    rect metal1 [dict get $comp node_pad] [expr {$y_n1 - 0.07}] $near [expr {$y_n1 + 0.07}]
+    met1_path [list $near $y_n1 $near $hop_high]
+    mcon $near $hop_high h
+    li1_path [list $near $hop_high $far $hop_high]
+    mcon $far $hop_high h
+    met1_path [list $far $hop_high $far $y_n1]
 
-# IV1 and the clamps; the clamp column keeps its VN1 pad clear of A1's
-lassign [driver V1 IV1 1 [expr {$a1_up + $pad_off}]] columns gates
-lassign $columns vp1_clamp - - a1
-rect poly [expr {$a - 0.135}] 1.225 [lindex $gates 0] 1.375
-mcon $a1 $y_a1_high h
-rect metal1 [expr {$a1_up - 0.07}] [expr {$y_a1_high - 0.07}] $a1 [expr {$y_a1_high + 0.07}]
-mcon $vp1_clamp $y_rail_p h
-mcon $vp1_clamp $y_rail_n h
+    # driver and clamps; the clamp column keeps its rail pad clear of A1's
+    lassign [driver V$k IV$k $k [expr {$a1_up + $pad_off}]] columns gates
+    lassign $columns clamp - - a1
+    rect poly [expr {$input - 0.135}] 1.225 [lindex $gates 0] 1.375
+    mcon $a1 $y_a1_high h
+    rect metal1 [expr {$a1_up - 0.07}] [expr {$y_a1_high - 0.07}] $a1 [expr {$y_a1_high + 0.07}]
+    mcon $clamp $y_rail_p h
+    mcon $clamp $y_rail_n h
 
-# CSI1 switch: VP1 | A1 | N1, with A1 along the channel from the driver to a
-# poly contact before the switch
-lassign [csi_switch 1 [expr {[lindex $columns end] + $gap}] $a1 0.28] sw1_vp n1
-mcon $n1 $y_n1 h
-rect metal1 $far [expr {$y_n1 - 0.07}] $n1 [expr {$y_n1 + 0.07}]
-mcon $sw1_vp $y_rail_p h
-mcon $sw1_vp $y_rail_n h
+    # switch: VP | A1 | N, with A1 along the channel from the driver to a
+    # poly contact before the switch
+    lassign [csi_switch $k [expr {[lindex $columns end] + $gap}] $a1 0.28] vp node
+    mcon $node $y_n1 h
+    rect metal1 $far [expr {$y_n1 - 0.07}] $node [expr {$y_n1 + 0.07}]
+    mcon $vp $y_rail_p h
+    mcon $vp $y_rail_n h
+    return [dict create clamp $clamp node $node b1 $b1]
+}
 
 #-----------------------------------------------------------------------------
 # Code banks and sources
@@ -526,78 +545,56 @@ proc side {own plan axis} {
     polycon $drop 0.97 h
 }
 
-# CSI1 side after the tie that follows its switch, with the centre tie
-# after its sources
-set x [tie_after [expr {$n1 + 0.30}]]
+#-----------------------------------------------------------------------------
+# Cell
+#-----------------------------------------------------------------------------
+
+# Half of CSI1, its completion path mirrored so that the input faces IV1.
+# The IB column of the completion path lands at ib, its G and H contacts
+# near the left edge.
+set ib 5.72
+mirrored [expr {$ib / 2.0}] {
+    set hold [completion 1 0.0 $completion_sizes]
+}
+set half1 [half 1 [dict map {key value} $hold {expr {$ib - $value}}] $ib]
+set x [tie_after [expr {[dict get $half1 node] + 0.30}]]
+
+# Side of CSI1, moved by whole sites until its bank clears the tie, and the
+# centre tie after its sources
 lassign $side_bits(1) outer inner
 set plan [side_plan $outer $inner 100.0]
 set shift [expr {ceil(([dolay::row::um $x] - [dolay::row::um [dict get $plan near_n]]) / 92.0) * 0.46}]
 set plan1 [side_plan $outer $inner [expr {100.0 + $shift}]]
 set c4 [dict get $plan1 c4]
-set centre [expr {[tie_after $c4] - 0.145 - 0.13 - 0.23}]
+set centre [expr {[tie_after $c4] - 0.505}]
 side 1 $plan1 $centre
 
-# CSI2 side, mirrored about the centre tie
+# Side of CSI2, mirrored about the centre tie
 lassign $side_bits(2) outer inner
 set plan2 [side_plan $outer $inner $c4]
 mirrored $centre {
     side 2 $plan2 $centre
 }
-set edge2 [expr {2 * $centre - [dict get $plan2 near_n]}]
-set near2 [expr {2 * $centre - [dict get $plan2 near]}]
+set near2   [expr {2 * $centre - [dict get $plan2 near]}]
+set near2_n [expr {2 * $centre - [dict get $plan2 near_n]}]
 
-# rails of CSI1 from its clamp and switch to its bank
-rail_run $vp1_clamp [dict get $plan1 near] $y_rail_p
-rail_run $vp1_clamp [dict get $plan1 near_n] $y_rail_n
-rail_run $far [dict get $plan1 near] $y_b1
-
-#-----------------------------------------------------------------------------
-# IV2 with the clamps of CSI2, CSI2 switch
-#-----------------------------------------------------------------------------
-
-# B1 comes down from its met1 track to the driver's gates
-set b1_drop [expr {[tie_after $edge2] + 0.20}]
-polycon $b1_drop 1.30
-mcon $b1_drop $y_b1 h
-rail_run $near2 $b1_drop $y_b1
-lassign [driver V2 IV2 2 [expr {$b1_drop + 0.60}]] columns gates
-lassign $columns vp2_clamp - - c1
-rect poly [expr {$b1_drop - 0.135}] 1.225 [lindex $gates 0] 1.375
-
-# CSI2 switch: VP2 | C1 | N2, with C1 along the channel from the driver to a
-# poly contact before the switch
-lassign [csi_switch 2 [expr {[lindex $columns end] + 0.80}] $c1 0.45] vp2 n2 gate
-foreach column [list $vp2_clamp $vp2] {
-    mcon $column $y_rail_p h
-    mcon $column $y_rail_n h
+# Half of CSI2, the mirror image of that of CSI1 about the middle of the
+# cell, which is as wide as the side of CSI2 needs
+set cell_width [expr {ceil(([dolay::row::um $near2_n] + [dolay::row::um $x]) / 92.0) * 0.46}]
+set hold [completion 2 [expr {$cell_width - $ib}] $completion_sizes]
+mirrored [expr {$cell_width / 2.0}] {
+    set half2 [half 2 [dict map {key value} $hold {expr {$cell_width - $value}}] $ib]
+    tie_after [expr {[dict get $half2 node] + 0.30}]
 }
-rail_run $near2 $vp2 $y_rail_p
-rail_run $edge2 $vp2 $y_rail_n
 
-#-----------------------------------------------------------------------------
-# Completion path on N2
-#-----------------------------------------------------------------------------
+# rails and B1 between the halves and their banks
+rail_run [dict get $half1 clamp] [dict get $plan1 near] $y_rail_p
+rail_run [dict get $half1 clamp] [dict get $plan1 near_n] $y_rail_n
+rail_run [dict get $half1 b1] [dict get $plan1 near] $y_b1
+set clamp2 [expr {$cell_width - [dict get $half2 clamp]}]
+rail_run $near2 $clamp2 $y_rail_p
+rail_run $near2_n $clamp2 $y_rail_n
+rail_run $near2 [expr {$cell_width - [dict get $half2 b1]}] $y_b1
 
-set hold2 [completion_after 2 $gate $n2 $completion_sizes]
-set node_track $dolay::complete::node_track
-
-#-----------------------------------------------------------------------------
-# Shunt capacitors on N2 and IV3
-#-----------------------------------------------------------------------------
-
-lassign [shunt 2 [tie_after [expr {[dict get $hold2 contact] + 0.05}]]] cap2 x
-rect metal1 [expr {$cap2 - 0.115}] 1.115 [expr {$cap2 + 0.115}] [expr {$node_track + 0.145}]
-rect metal1 [dict get $hold2 node] [expr {$node_track - 0.145}] [expr {$cap2 + 0.115}] \
-            [expr {$node_track + 0.145}]
-
-# output column on an x track
-lassign $stage(IV3) pw nw fingers
-set span [expr {$fingers * (2 * $reach + 0.15)}]
-set x [expr {[track [expr {$x + $gap + $span}]] - $span}]
-lassign [stage V3 IV3 $x sd] columns gates
-set out [lindex $columns end]
-rect poly $cap2 0.95 [expr {[lindex $gates end] + 0.075}] 1.37
-pin X $out 0.255 2.465
 strips_alone
-
-width [expr {$out + 0.69}]
+width $cell_width
