@@ -41,15 +41,20 @@ set bank_pitch 0.92
 set lane_s_outer   1.80
 set lane_s_inner   1.35
 set lane_sb_outer  0.90
-set track_sb_inner 1.53
 
 # met1 tracks of the S lanes where they pass the other inverter of the side
 set track_s_outer  1.87
 set track_s_inner  0.85
 
+# B1 and SB of the inner bit across each side. They change places from one
+# side to the other, so that VP2 and VN2 each run beside B1 on one side and
+# beside SB on the other.
+array set track_b1       {1 1.53  2 1.195}
+array set track_sb_inner {1 1.195 2 1.53}
+
 # Source length of each code bit, and the bits of each side, outer first
 array set length {0 4.80 1 2.40 2 1.20 3 0.60}
-array set side_bits {1 {2 1} 2 {3 0}}
+array set side_bits {1 {3 1} 2 {2 0}}
 
 # Devices           P width  N width  P fingers  gate length
 array set stage {
@@ -380,7 +385,7 @@ proc side_plan {outer inner c4} {
     set x [dict get $plan c0]
     foreach {key step} {s_inner_down 0.44 sb_outer_pad 0.44 out_outer 0.42
                         vpwr_outer 0.44 s_outer_down 0.42 s_inner_up 0.55
-                        sb_inner_pad 0.42 out_inner 0.34 vpwr_inner 0.44
+                        sb_inner_pad 0.47 out_inner 0.34 vpwr_inner 0.44
                         s_outer_up 0.42} {
         set x [expr {$x - $step}]
         dict set plan $key $x
@@ -436,6 +441,7 @@ proc side {own plan axis} {
     variable lane_s_inner
     variable lane_sb_outer
     variable track_sb_inner
+    variable track_b1
     variable track_s_outer
     variable track_s_inner
     set other [expr {3 - $own}]
@@ -488,8 +494,10 @@ proc side {own plan axis} {
     mcon $near $hop_mid h
     li1_path [list $near $hop_mid $far $hop_mid]
     mcon $far $hop_mid h
-    met1_path [list $far $hop_mid $far $y_b1]
-    rail_run $far $axis $y_b1
+    met1_path [list $far $hop_mid $far $track_b1($own)]
+    rail_run $far $axis $track_b1($own)
+    rect metal1 [expr {$axis - 0.07}] [expr {$track_b1(2) - 0.07}] [expr {$axis + 0.07}] \
+                [expr {$track_b1(1) + 0.07}]
 
     # pins
     pin S$outer $pin_outer $pin_low $pin_high
@@ -536,12 +544,12 @@ proc side {own plan axis} {
 
     # SB of the inner bit on met1 to a drop beside the stub of S
     set drop [expr {$stub + 0.45}]
-    rect locali $out_inner [expr {$track_sb_inner - 0.085}] $sb_inner_pad \
-                [expr {$track_sb_inner + 0.085}]
-    mcon $sb_inner_pad $track_sb_inner h
-    rail_run $sb_inner_pad $drop $track_sb_inner
-    mcon $drop $track_sb_inner h
-    rect locali [expr {$drop - 0.085}] 0.97 [expr {$drop + 0.085}] $track_sb_inner
+    rect locali $out_inner [expr {$track_sb_inner($own) - 0.085}] $sb_inner_pad \
+                [expr {$track_sb_inner($own) + 0.085}]
+    mcon $sb_inner_pad $track_sb_inner($own) h
+    rail_run $sb_inner_pad $drop $track_sb_inner($own)
+    mcon $drop $track_sb_inner($own) h
+    rect locali [expr {$drop - 0.085}] 0.97 [expr {$drop + 0.085}] $track_sb_inner($own)
     polycon $drop 0.97 h
 }
 
