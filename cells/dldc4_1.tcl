@@ -177,13 +177,18 @@ proc driver {name kind clamp x} {
     return [list [list $rail $vdd $vdd_a $out $vdd_b] [list $clamp_gate $first $second]]
 }
 
+# Left edge of the first site clear of a device column at x
+proc tie_site {x} {
+    variable reach
+    set left [dolay::row::um [expr {$x + $reach + $dolay::row::tie_clear}]]
+    return [expr {ceil($left / 92.0) * 0.46}]
+}
+
 # Tie column on the first site clear of a device column at x. Returns the
 # first column place right of it.
 proc tie_after {x} {
     variable reach
-    set left [dolay::row::um [expr {$x + $reach + $dolay::row::tie_clear}]]
-    set site [expr {ceil($left / 92.0) * 0.46}]
-    lassign [tie $site] keep_left keep_right
+    lassign [tie [tie_site $x]] keep_left keep_right
     return [expr {$keep_right + $reach}]
 }
 
@@ -323,7 +328,8 @@ proc half {k comp ib} {
     mcon $far $hop_high h
     met1_path [list $far $hop_high $far $y_n1]
 
-    # driver and clamps; the clamp column keeps its rail pad clear of A1's
+    # Driver beside its clamps. The clamp column keeps its rail pad clear of
+    # the pad of A1.
     lassign [driver V$k IV$k $k [expr {$a1_up + $pad_off}]] columns gates
     lassign $columns clamp - - a1
     rect poly [expr {$input - 0.135}] 1.225 [lindex $gates 0] 1.375
@@ -567,14 +573,16 @@ mirrored [expr {$ib / 2.0}] {
 set half1 [half 1 [dict map {key value} $hold {expr {$ib - $value}}] $ib]
 set x [tie_after [expr {[dict get $half1 node] + 0.30}]]
 
-# Side of CSI1, moved by whole sites until its bank clears the tie, and the
-# centre tie after its sources
+# Side of CSI1, moved by whole sites until its bank clears the tie, then
+# the centre tie after its sources
 lassign $side_bits(1) outer inner
 set plan [side_plan $outer $inner 100.0]
 set shift [expr {ceil(([dolay::row::um $x] - [dolay::row::um [dict get $plan near_n]]) / 92.0) * 0.46}]
 set plan1 [side_plan $outer $inner [expr {100.0 + $shift}]]
 set c4 [dict get $plan1 c4]
-set centre [expr {[tie_after $c4] - 0.505}]
+set site [tie_site $c4]
+tie $site
+set centre [expr {$site + 0.23}]
 side 1 $plan1 $centre
 
 # Side of CSI2, mirrored about the centre tie
