@@ -35,7 +35,7 @@ not exist yet says so, and its item stands in ``signoff/pending``.
        (build-CELL-2: each drawn cell's LEF width against the budget or its ties, read
        from its .mag; dlcs1_1 is 27.14 um, the whole budget; build-tied-1 builds a
        29.90 um cell with four ties; build-tiegap-1 and build-wide-1 fail). dldc4_1 is
-       92.92 um with nine ties (build-dldc4_1-3: over the tapless budget, within its
+       71.76 um with seven ties (build-dldc4_1-3: over the tapless budget, within its
        ties, and one site wider than its last tie reaches fails). In the routed block
        (``make block``) both dldc4_1 are placed FIRM before ``tapcell`` and a tap is
        added beside each (section 7, finding 17), and signoff's ``routed`` check passes
@@ -99,8 +99,8 @@ not exist yet says so, and its item stands in ``signoff/pending``.
      - A source shortened to 4.40 um escapes every row.
      - medium
      - The planted length is 2.00 um and the fault names dldc4_1_order alone.
-     - The fault ``short_source_layout`` draws the S0 sources of CSI1 2.00 um long in
-       the layout alone, and ``lvs`` catches it. ``short_source_both`` draws them so in
+     - The fault ``short_source_layout`` draws the S0 sources of both CSIs 2.00 um long
+       in the layout alone, and ``lvs`` catches it. ``short_source_both`` draws them so in
        the layout and the schematic, and ``dldc4_1_order`` fails at tt (at ss the order
        still holds). ``swap_code_both`` exchanges S0 and S3 in both, and the same row
        fails at tt and ss.
@@ -121,7 +121,7 @@ not exist yet says so, and its item stands in ``signoff/pending``.
      - medium
      - ``CORE_UTILIZATION`` 68 and ``PLACE_DENSITY`` about 0.75, then ``DIE_AREA``
        and ``CORE_AREA`` from the synthesised area at 68% (section 7, finding 14).
-     - ``make block`` gives a utilisation of 77.25% at commit e1e97fe
+     - ``make block`` gives a utilisation of 78.57% at commit 93e533f
        (``benches/block.tcl``). signoff voids the bench's figure because it reads no
        netlist, so ``tests/block.test`` (block-spec-1) holds it to the row, which
        stands in ``signoff/pending`` as a tool item. The core's sizing is worked by
@@ -382,7 +382,8 @@ findings are listed below.
      - The sweep bench of ``signoff run`` (``rf_mismatch_pct`` 2.05% at tt and 3.73%
        at ss at commit a59e8df). The code pin bank (section 7, finding 18) moved B1
        and the rails, and at commit e1e97fe the row ``dldc4_1_rf`` passes with 1.45%
-       and 1.20%.
+       and 1.20%. With the mirrored halves of commit 93e533f it passes with 2.26% and
+       1.59%, and ``dldc4_1_vsdr_rf`` with 1.26% at tt and 3.92% at ss.
 
 The trade-off between the fast row and the order on the draft schematic is listed in
 the following table. The draft fed the completion gates from A and B1 directly and had

@@ -40,24 +40,24 @@ a cell is built with:
 
 The cells drawn so far are listed in the following table. The widths and areas come
 from `make cells` and `signoff run signoff/dolay.toml`, dlcs1_1 at commit f4c71da and
-dldc4_1 at commit e1e97fe.
+dldc4_1 at commit 93e533f.
 
 | Cell | Function | Width (um) | Area (um2) | Sign-off |
 |---|---|---|---|---|
 | dlcs1_1 | one current-starved inverter (CSI) on N1, shunt capacitors, completion path and a restoring inverter | 27.14 | 73.82 | drc, abutment, lvs, pex, lef, original, logic, dlcs1_1_settle, dlcs1_1_near, dlcs1_1_order |
-| dldc4_1 | two CSIs in series (N1 and N2), each with shunt capacitors, completion path and virtual rail clamps, own well ties | 92.92 | 252.74 | drc, abutment, lvs, pex, lef, original, logic, dldc4_1_settle, dldc4_1_slow, dldc4_1_range, dldc4_1_near, dldc4_1_order |
+| dldc4_1 | two CSIs in series (N1 and N2), each with shunt capacitors, completion path and virtual rail clamps, own well ties | 71.76 | 195.19 | drc, abutment, lvs, pex, lef, original, logic, dldc4_1_settle, dldc4_1_slow, dldc4_1_range, dldc4_1_near, dldc4_1_order |
 
 The measured delay range of each drawn cell is listed in the following table, as the
 mean of rise and fall on the extracted cell with the study's driver and load (section
 12), from the sweep benches of `signoff run signoff/dolay.toml`, dlcs1_1 at commit
-a59e8df and dldc4_1 at commit e1e97fe.
+a59e8df and dldc4_1 at commit 93e533f.
 
 | Cell | Corner | Fastest code (ns) | Slowest code (ns) | Slowest over fastest |
 |---|---|---|---|---|
 | dlcs1_1 | tt | 1.317 | 9.644 | 7.32 |
 | dlcs1_1 | ss | 2.279 | 16.191 | 7.11 |
-| dldc4_1 | tt | 1.590 | 6.924 | 4.35 |
-| dldc4_1 | ss | 2.785 | 12.656 | 4.54 |
+| dldc4_1 | tt | 1.582 | 7.153 | 4.52 |
+| dldc4_1 | ss | 2.761 | 12.994 | 4.71 |
 
 The pins of the programmable cells are listed in the following table.
 
@@ -93,52 +93,60 @@ inverters serve both. Its devices are listed in the following table.
 | NMOS sources | SB3 to SB0, per CSI | 0.42/0.60, 0.42/1.20, 0.42/2.40, 0.42/4.80 |
 | Code inverters | SB = !S | P 0.45/0.15, N 0.42/0.15 |
 | CSI switches | A1 on CSI1, C1 on CSI2 | P 0.45/0.15, N 0.42/0.15 |
-| IV1, IV2 | drivers of the switches | P 2 x 0.95/0.15, N 0.45/0.15 |
+| IV1, IV2 | drivers of the switches | P 2 x 0.65/0.15 on IV1 (trim), 2 x 0.95/0.15 on IV2, N 0.45/0.15 |
 | IV0, IV3 | loads of N1 and N2 | P 2 x 0.95/0.15, N 0.55/0.15 |
 | Shunt capacitors | on N1 and on N2 | P 0.95/0.60, N 0.55/0.50 |
 | Rail clamps | VP1 and VN1 on A, VP2 and VN2 on B1 | P 0.95/0.15, N 0.45/0.15 |
-| Completion paths | on N1 and on N2 (section 5) | gates 0.45, NOR PMOS 0.60; holds 2 x 0.95 and 2 x 0.50 on N1, 2 x 0.45 on N2 |
+| Completion paths | on N1 and on N2 (section 5) | gates and NOR 0.45, holds 2 x 0.45 |
 
 Each virtual rail has a clamp that holds it at its supply while its switch is open. The
 clamp is gated by the input of the driver of that switch, so it lets go one driver delay
 before the switch closes. The charge that an opening switch leaves on a rail with one
 long source on otherwise stays there until the next edge, and without clamps the next
-edge at code 14 came 2.8% early at tt. The recovery of VP2 after an edge also coupled
-into VP1 once its clamp had let go, so the VP1 line keeps to the supply side of its
-contacts, away from VP2. The completion paths take their inverse input
+edge at code 14 came 2.8% early at tt. With the code pin bank the recovery of VP2 after
+an edge also coupled into VP1 once its clamp had let go, and the VP1 line was kept to
+the supply side of its contacts. The completion paths take their inverse input
 from their own inverter (AB1 = !A1, AB2 = !C1), as on dlcs1_1.
 
-The cell is laid out from left to right as the CSI1 half (completion path, shunt
-capacitors, IV0, pin A, IV1 with the CSI1 clamps, CSI1 switch), the PMOS sources, the
-code pins, the code inverters, the NMOS sources and the CSI2 half. No met1 of the cell
-but the VPWR and VGND rails comes within 0.285 um in x of a pin track, so the router's
-via fits on every point of a strip. The PMOS sources of both CSIs lie in three strips,
-VP1, S0, VPWR for the first and VPWR, S0, VP2, S1, VPWR, S1, VP1 and VP1, S2, VPWR, S2,
-VP2, S3, VPWR, S3, VP1 for the others. The NMOS sources lie in the same order with VN1,
-VN2 and VGND, S3 nearest the inverters. Each code line leaves its pin on a poly lane
-under the strips of the other pins, left to its PMOS gates and right to its inverter,
-and each inverted code reaches its NMOS gates on a poly lane above the NMOS strip. A
-lane passes a tie column between y 0.925 and 1.445 um, and the code lines cross the
-inverters on met1 tracks at y 0.84, 1.52 and 1.86 um.
+The cell is laid out as two halves that are mirror images about its middle. From the
+left edge, the half of CSI1 holds the completion path of N1, the shunt capacitors, IV0,
+pin A, IV1 beside the CSI1 clamps and the CSI1 switch. The side of CSI1 follows with
+pins S3 and S1, their inverters and the sources of S3 and S1 for both CSIs. A tie column
+in the middle of the cell parts it from the side of CSI2 (sources, inverters and pins of
+S0 and S2) and from the half of CSI2, which is drawn as the mirror image of the half of
+CSI1 with pin X in place of pin A. The IV1 strip is narrower than the IV2 strip by the
+trim, and the clamps have strips of their own in both halves.
 
-The wires that pass a pin do so in li1, one above the strip and two below it: VP2, VN1
-and B1 under the code pins, and N1, A1 and B1 under A. VN1 and VP2 cross to the far
-source strip, so their long runs keep off the supply rails, and VP1 has a branch at
-y 0.50 um under 16.8 um of its strip. With it the rails of the rising edge of X (VP1
-and VN2) and of the falling edge (VN1 and VP2) keep rise and fall within 1.5% of each
-other at every code at the nominal supply (section 12). The wiring capacitance of each rail and of B1, from `signoff extract`, is listed in the
-following table.
+Every PMOS source stands over the NMOS source of the same bit and length, and the two
+sources of a bit, one for each CSI, share a supply column. Each virtual rail therefore
+contacts two source columns on its own side and two on the other, so VP1 and VP2 have
+the same columns and junction area, and so do VN1 and VN2. The short bits (S3 and S2)
+are the outer ones of each side, which keeps the P rails and the N rails of the two CSIs
+within 1.2 um of each other in length. VP1 and VN1 run on met1 over their contacts at
+y 2.225 and 0.50 um, and VP2 and VN2 one track into the channel at 1.87 and 0.85 um.
+B1 and the inverted code of each side's inner bit exchange the tracks at 1.53 and
+1.195 um in the middle of the cell, so that VP2 and VN2 each run beside B1 over one side.
 
-| Net | Before the pin bank (fF) | Now (fF) |
-|---|---|---|
-| VP1 | 6.95 | 9.93 |
-| VN1 | 7.03 | 14.97 |
-| VP2 | 5.65 | 10.47 |
-| VN2 | 6.53 | 5.32 |
-| B1 | 7.52 | 14.36 |
+Each code line leaves its pin on poly, passes the other inverter of its side on met1 and
+reaches its PMOS gates on a poly lane under the P strip. The inverted code of the outer
+bit runs on a poly lane over the N strip, that of the inner bit on met1 to a contact
+beside its gates. The rails and B1 pass the code pins in li1, VP above the strips and VN
+and B1 below them, as N1, A1 and B1 pass pin A. No met1 of the cell but the VPWR and
+VGND rails comes within 0.285 um in x of a pin track, so the router's via fits on every
+point of a strip. The wiring capacitance of the nets of the two halves, from
+`signoff extract`, is listed in the following table (the code pin bank at commit
+b16fabc, the mirrored halves at commit 93e533f).
 
-The cell carries nine tie columns, with left edges at 6.44, 14.72, 21.16, 32.66, 46.46,
-60.26, 71.76, 78.20 and 88.78 um.
+| Net | Pin bank (fF) | Mirrored (fF) | Net | Pin bank (fF) | Mirrored (fF) |
+|---|---|---|---|---|---|
+| VP1 | 10.10 | 7.56 | VP2 | 10.55 | 7.39 |
+| VN1 | 15.15 | 7.56 | VN2 | 5.43 | 7.55 |
+| N1 | 5.01 | 5.13 | N2 | 4.29 | 5.14 |
+| A1 | 3.09 | 3.18 | C1 | 1.30 | 3.16 |
+
+B1 runs from IV0 across both sides to IV2 and the CSI2 clamps and carries 11.12 fF
+(14.65 fF with the pin bank). The cell carries seven tie columns, with left edges at
+6.44, 16.10, 26.22, 32.66, 44.16, 55.20 and 64.86 um.
 
 The schematic was sized with the schematic bench (section 6) before layout, against
 the targets of the specification's dldc4_1_fast and dldc4_1_slow rows at tt. The
@@ -146,7 +154,7 @@ extracted cell is slower, because the schematic has no wiring and no junction
 capacitance. The delays of both, from the schematic bench and from the settle bench on
 the netlist that `signoff extract` writes, are listed in the following table (commit
 f4c71da), with those of the extracted cell after the code pin bank (settle bench of
-`signoff run`, commit e1e97fe).
+`signoff run`, commit e1e97fe) and with the mirrored halves (commit 93e533f).
 
 | Netlist | Corner | Code 0 rise/fall (ns) | Code 7 rise/fall (ns) | Code 14 rise/fall (ns) | Slowest over fastest |
 |---|---|---|---|---|---|
@@ -156,14 +164,17 @@ f4c71da), with those of the extracted cell after the code pin bank (settle bench
 | extracted | ss | 2.737/2.696 | 3.872/3.859 | 13.521/14.035 | 5.07 |
 | extracted, pin bank | tt | 1.602/1.579 | 2.242/2.233 | 6.927/6.921 | 4.35 |
 | extracted, pin bank | ss | 2.801/2.768 | 3.915/3.917 | 12.652/12.660 | 4.54 |
+| extracted, mirrored | tt | 1.595/1.568 | 2.246/2.233 | 7.234/7.072 | 4.52 |
+| extracted, mirrored | ss | 2.783/2.739 | 3.906/3.895 | 13.018/12.970 | 4.71 |
 
-The extracted code 0 is 1.59 ns at tt, over the 1.0 ns of the specification's
+The extracted code 0 is 1.58 ns at tt, over the 1.0 ns of the specification's
 dldc4_1_fast row, and the sweep bench measures it so (section 12). The PMOS sources at
 0.45 um, the minimum switches and the junction and wiring capacitance of N1, N2, B1 and
 the virtual rails set that delay. On the extracted cell the single-bit steps are ordered
 S3 > S2 > S1 > S0 > 0 at tt and ss, and the steps from code 3 to 4 and from 7 to 8
-lower the delay, at tt also the step from 11 to 12. Rise and fall lie within 1.45% of
-each other at every code at tt and within 1.20% at ss.
+lower the delay, at tt also the step from 11 to 12. Rise and fall lie within 2.26% of
+each other at every code at tt and within 1.59% at ss, and their VSDRs within 1.26% at
+tt and 3.92% at ss (11.81% and 9.55% with the code pin bank).
 
 Two planted faults change the layout recipe alone, and `lvs` catches both. Two more
 change layout and schematic alike and are caught by the sweep (section 12).
@@ -171,7 +182,7 @@ change layout and schematic alike and are caught by the sweep (section 12).
 | Fault | Patch | Change |
 |---|---|---|
 | swap_code_layout | `tests/faults/swap_code_layout.patch` | labels S0 and S3 exchanged |
-| short_source_layout | `tests/faults/short_source_layout.patch` | S0 sources of CSI1 drawn 2.00 um long |
+| short_source_layout | `tests/faults/short_source_layout.patch` | S0 sources of both CSIs drawn 2.00 um long |
 
 ## 5. Completion path
 
@@ -210,14 +221,20 @@ figure to at most 2% at tt and ss:
     tclsh benches/settle.tcl dlcs1_1
 
 The bench gave the figures below (`signoff run signoff/dolay.toml`, dlcs1_1 at commit
-ec92e34, dldc4_1 at commit e1e97fe with its code pin bank).
+ec92e34, dldc4_1 at commit 93e533f with its mirrored halves).
 
 | Cell | Corner | settle_short_pct | Worst code and order | Code 0 rise/fall (ns) | Code 7 rise/fall (ns) | Code 14 rise/fall (ns) |
 |---|---|---|---|---|---|---|
 | dlcs1_1 | tt | 0.099 | 8, fall-first | 0.717/1.917 | 0.986/2.963 | 3.526/15.761 |
 | dlcs1_1 | ss | 0.156 | 8, fall-first | 1.260/3.297 | 1.769/4.970 | 6.334/26.048 |
-| dldc4_1 | tt | 1.015 | 14, fall-first | 1.602/1.579 | 2.242/2.233 | 6.927/6.921 |
-| dldc4_1 | ss | 1.465 | 14, fall-first | 2.801/2.768 | 3.915/3.917 | 12.652/12.660 |
+| dldc4_1 | tt | 1.512 | 14, fall-first | 1.595/1.568 | 2.246/2.233 | 7.234/7.072 |
+| dldc4_1 | ss | 2.351 | 14, fall-first | 2.783/2.739 | 3.906/3.895 | 13.018/12.970 |
+
+dldc4_1 misses the settle row at ss. Its next rise at code 14 comes 2.35% early, against
+1.47% with the code pin bank and the earlier holds, and 1.66% with the code pin bank and
+the equal holds of the present schematic. On the extracted netlist 2.5 fF more on VP1 or
+on VP2 adds 0.4 points, while the same on VN1 and VN2, or N2 and C1 at their wiring of
+the pin bank, moves it by less than 0.06 points.
 
 The fault `weak_hold_gate` (`tests/faults/weak_hold_gate.patch`) draws the NMOS of the
 A inverter and of the G decoder at 0.42 um in both layout and schematic. drc and lvs
@@ -291,16 +308,16 @@ under `build/pins/`. A point is on the grid when it lies on an li1 x track and o
 y track. signoff runs it as the bench `pins` but voids its figure, because the bench
 reads no netlist, so `tests/pins.test` holds the figure to the specification's
 `pin_access` row. The bench gave the access points below, dlcs1_1 at commit ec92e34 and
-dldc4_1 at commit e1e97fe, the same in N and FS rows.
+dldc4_1 at commit 93e533f, the same in N and FS rows.
 
 | Pin | dlcs1_1 points | dlcs1_1 strip (um) | dldc4_1 points | dldc4_1 strip (um) |
 |---|---|---|---|---|
-| A | 4 | x 15.41, y 0.765 to 1.955 | 3 | x 10.35, y 1.105 to 1.955 |
-| S0 | 4 | x 11.73, y 0.765 to 1.955 | 3 | x 40.71, y 1.105 to 1.955 |
-| S1 | 4 | x 6.67, y 0.765 to 1.955 | 3 | x 41.63, y 1.105 to 1.955 |
-| S2 | 4 | x 3.45, y 0.765 to 1.955 | 3 | x 42.55, y 1.105 to 1.955 |
-| S3 | 6 | x 0.23, y 0.425 to 2.295 | 3 | x 43.47, y 1.105 to 1.955 |
-| X | 6 | x 26.45, y 0.255 to 2.465 | 6 | x 92.23, y 0.255 to 2.465 |
+| A | 4 | x 15.41, y 0.765 to 1.955 | 3 | x 10.81, y 1.105 to 1.955 |
+| S0 | 4 | x 11.73, y 0.765 to 1.955 | 3 | x 53.13, y 1.105 to 1.955 |
+| S1 | 4 | x 6.67, y 0.765 to 1.955 | 3 | x 18.63, y 1.105 to 1.955 |
+| S2 | 4 | x 3.45, y 0.765 to 1.955 | 3 | x 54.05, y 1.105 to 1.955 |
+| S3 | 6 | x 0.23, y 0.425 to 2.295 | 3 | x 17.71, y 1.105 to 1.955 |
+| X | 6 | x 26.45, y 0.255 to 2.465 | 4 | x 60.95, y 0.755 to 1.955 |
 
 On dlcs1_1 the strips of S2, S1 and S0 run over the middle of their long PMOS and NMOS
 source gates. The 0.60 um S3 gate leaves no room beside the strip for the SB poly
@@ -314,8 +331,8 @@ signal pin's track. It lists none on dldc4_1. On dlcs1_1 it lists the VP and VN 
 which cross S2, S1, S0 and A narrowed beside the points (`tests/misses`). The dldc4_1
 recipe calls `strips_alone`, so that Magic writes its LEF with `-pinonly`: each pin is
 its strip and the rest of the net, such as the code lines across the inverters, goes
-into OBS. X is the whole output column of IV3, and the li1 that joins its other column
-abuts it as OBS. The LEF count takes li1 that touches a pin as the pin's own node, as
+into OBS. X stands where A stands in the other half, and the li1 at y 0.84 um that joins
+it to the output of IV3 abuts it as OBS. The LEF count takes li1 that touches a pin as the pin's own node, as
 OpenROAD does.
 
 ## 8. Build checks
@@ -530,8 +547,8 @@ table.
 | sweep-hand-3 | rising-edge energy of a two-inverter test buffer with 50 fF on X against C V^2 of the 50 fF and the fan-out measured by `tests/cases/sweep_fanout.sp` | within 20% (6% seen) |
 | sweep-margin-1, sweep-energy-1 | margins, VSDR mismatch and edge energy of hand-made CSV files, worked by hand | exact |
 
-Two planted faults exchange the pins S0 and S3, or shorten the S0 sources of CSI1 of
-dldc4_1 to 2.00 um, in both the layout recipe and the schematic. `lvs` passes both,
+Two planted faults exchange the pins S0 and S3, or shorten the S0 sources of both CSIs
+of dldc4_1 to 2.00 um, in both the layout recipe and the schematic. `lvs` passes both,
 and the `dldc4_1_order` row of the sweep fails.
 
 | Fault | Patch | Caught by |
@@ -600,17 +617,17 @@ kit's KLayout deck, and to LVS. Magic's full rules hold the latch-up rules LU.2 
 LU.3, which judge the tap reach, so the block writes no verdict of its own on it. A
 probe block with no taps at all failed `routed` with 1,500 LU.2 and 1,631 LU.3 markers.
 
-The block's figures from `make block` at commit e1e97fe are listed in the following
+The block's figures from `make block` at commit 93e533f are listed in the following
 table, with the wall time of the same target at commit 683ea94 on two cores. The utilisation includes the 4 taps that the block's own step added, 2 beside
 each dldc4_1, and the port buffers that the flow inserts.
 
 | Figure | Value |
 |---|---|
-| Synthesised area, dolay cells included | 2339.74 um2 |
-| Core | 10.12 to 104.88 um by 10.88 to 48.96 um (206 sites by 14 rows) |
-| Wide cells placed FIRM | dldc4_1 of stage 1 in row 4 (N), of stage 2 in row 9 (FS) |
-| Detailed route | 0 violations after 4 iterations |
-| Utilisation | 77.25% |
+| Synthesised area, dolay cells included | 2224.63 um2 |
+| Core | 10.12 to 83.72 um by 10.88 to 57.12 um (160 sites by 17 rows) |
+| Wide cells placed FIRM | dldc4_1 of stage 1 in row 5 (FS), of stage 2 in row 11 (FS) |
+| Detailed route | 0 violations after 3 iterations |
+| Utilisation | 78.57% |
 | Fewest on-grid access points of a dolay pin | 3, equal to the pins bench in N and FS |
 | Wall time on two cores (`taskset -c 2,3`) | 1 min 41 s (2.4 min of CPU) |
 
