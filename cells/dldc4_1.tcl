@@ -223,7 +223,6 @@ proc path {layer width points} {
     }
 }
 
-proc poly_path  {points} { path poly 0.15 $points }
 proc li1_path   {points} { path locali 0.17 $points }
 proc met1_path  {points} { path metal1 0.14 $points }
 
