@@ -101,9 +101,9 @@ not exist yet says so, and its item stands in ``signoff/pending``.
      - The planted length is 2.00 um and the fault names dldc4_1_order alone.
      - The fault ``short_source_layout`` draws the S0 sources of both CSIs 2.00 um long
        in the layout alone, and ``lvs`` catches it. ``short_source_both`` draws them so in
-       the layout and the schematic, and ``dldc4_1_order`` fails at tt (at ss the order
-       still holds). ``swap_code_both`` exchanges S0 and S3 in both, and the same row
-       fails at tt and ss.
+       the layout and the schematic, and ``dldc4_1_order`` fails at tt and ss.
+       ``swap_code_both`` exchanges S0 and S3 in both, and the same row fails at tt and
+       ss.
    * - 10
      - The first sketch of dldc4_1 reached 4% rise and fall mismatch at code 14.
      - medium
