@@ -232,9 +232,14 @@ ec92e34, dldc4_1 at commit 93e533f with its mirrored halves).
 
 dldc4_1 misses the settle row at ss. Its next rise at code 14 comes 2.35% early, against
 1.47% with the code pin bank and the earlier holds, and 1.66% with the code pin bank and
-the equal holds of the present schematic. On the extracted netlist 2.5 fF more on VP1 or
-on VP2 adds 0.4 points, while the same on VN1 and VN2, or N2 and C1 at their wiring of
-the pin bank, moves it by less than 0.06 points.
+the equal holds of the present schematic. VP1 and VP2 run on neighbouring tracks over
+the sources and couple by 1.92 fF, so VP2, still recovering from the previous edge,
+lifts VP1 once its clamp lets go. With that coupling moved to ground in the extracted
+netlist the figure is 0.77%. A trial layout with VP2 one track lower (0.92 fF of
+coupling) gave 1.03%, but rise and fall then lay 7.86% apart at tt and 4.71% at ss,
+against the 3% of the rf row. The coupling of the P rails speeds the rise, and that of
+the N rails (1.93 fF) the fall, so the two pairs of rails have to part alike, and the
+stacked sides leave one channel track short of that.
 
 The fault `weak_hold_gate` (`tests/faults/weak_hold_gate.patch`) draws the NMOS of the
 A inverter and of the G decoder at 0.42 um in both layout and schematic. drc and lvs
