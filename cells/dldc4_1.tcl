@@ -69,7 +69,7 @@ set clamp_sizes {0.95 0.45}
 set cap_p {0.95 0.60}
 set cap_n {0.55 0.50}
 # Completion paths, alike on N1 and N2
-set completion_sizes {gate_p 0.45 gate_n 0.45 nor_p 0.45 nor_n 0.45 hold_p 0.45 hold_n 0.45}
+set completion_sizes {gate_p 0.45 gate_n 0.45 nor_p 0.45 nor_n 0.45 hold_p 0.95 hold_n 0.45}
 
 #-----------------------------------------------------------------------------
 # Helpers
