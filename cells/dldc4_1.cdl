@@ -52,11 +52,15 @@ MMRP1 VP1 A VPWR VPWR pfet_01v8_hvt m=1 w=0.95 l=0.15
 MMRN1 VN1 A VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMRP2 VP2 B1 VPWR VPWR pfet_01v8_hvt m=1 w=0.95 l=0.15
 MMRN2 VN2 B1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
-* CSI switches, minimum size so that the sources set the current
-MMPS1 N1 A1 VP1 VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
-MMNS1 N1 A1 VN1 VGND nfet_01v8 m=1 w=0.42 l=0.15
-MMPS2 N2 C1 VP2 VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
-MMNS2 N2 C1 VN2 VGND nfet_01v8 m=1 w=0.42 l=0.15
+* CSI switches, two minimum fingers each. With single fingers the extracted
+* cell gave code 0 at 1.65 ns, code 2 only 17 ps over code 1 at tt, and the
+* rail of a node that had just risen lagged it through the switch, so the next
+* rise at code 14 came 2.35% early at ss; two fingers gave 1.44 ns, 23 ps and
+* 1.22%, with the sources still setting the current
+MMPS1 N1 A1 VP1 VPWR pfet_01v8_hvt m=2 w=0.45 l=0.15
+MMNS1 N1 A1 VN1 VGND nfet_01v8 m=2 w=0.42 l=0.15
+MMPS2 N2 C1 VP2 VPWR pfet_01v8_hvt m=2 w=0.45 l=0.15
+MMNS2 N2 C1 VN2 VGND nfet_01v8 m=2 w=0.42 l=0.15
 * Shunt capacitors on N1 and N2, one of each kind so that one is in inversion
 * at the start of either edge. Range: the PMOS length sets code 0 to 0.93 ns
 * and code 14 to 5.7 ns at tt on the schematic; a larger capacitor lets the
@@ -69,10 +73,7 @@ MMCP2 VPWR N2 VPWR VPWR pfet_01v8_hvt m=1 w=0.95 l=0.60
 * Completion path on N1, AB1 = !A1, as on dlcs1_1 (G = !(AB1 & N1) on the
 * PMOS hold, H = !(AB1 | N1) on the NMOS hold). Settle: each node has at least
 * the delay of the other CSI to finish its swing before its next edge, so the
-* gates are near minimum width. The PMOS holds are 2 x 0.95 um: the rail of a
-* node that has just risen follows it through the switch, and with minimum
-* holds VP2 was still 0.24 V low 0.5 ns after X fell at code 14, coupled into
-* VP1 and made the next rise 2.35% early at ss on the extracted cell
+* gates are near minimum width and the holds are two minimum fingers.
 * Thresholds: G falls and H rises below the threshold of IV0 at tt and ss,
 * at the nominal supply and at vnear (benches/decoders.tcl), so the hold of a
 * rising node always starts before IV0 switches and that of a falling node
@@ -88,7 +89,7 @@ MMPH1B HM1 AB1 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMPH1N H1 N1 HM1 VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMNH1N H1 N1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMNH1B H1 AB1 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
-MMPC1 N1 G1 VPWR VPWR pfet_01v8_hvt m=2 w=0.95 l=0.15
+MMPC1 N1 G1 VPWR VPWR pfet_01v8_hvt m=2 w=0.45 l=0.15
 MMNC1 N1 H1 VGND VGND nfet_01v8 m=2 w=0.45 l=0.15
 * IV0 and IV3, equal loads of N1 and N2. Two 0.95 um hvt PMOS fingers over a
 * 0.55 um NMOS for IV3, which drives the output load; IV0 the same, so that N1
@@ -108,6 +109,6 @@ MMPH2B HM2 AB2 VPWR VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMPH2N H2 N2 HM2 VPWR pfet_01v8_hvt m=1 w=0.45 l=0.15
 MMNH2N H2 N2 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
 MMNH2B H2 AB2 VGND VGND nfet_01v8 m=1 w=0.45 l=0.15
-MMPC2 N2 G2 VPWR VPWR pfet_01v8_hvt m=2 w=0.95 l=0.15
+MMPC2 N2 G2 VPWR VPWR pfet_01v8_hvt m=2 w=0.45 l=0.15
 MMNC2 N2 H2 VGND VGND nfet_01v8 m=2 w=0.45 l=0.15
 .ENDS dldc4_1

@@ -62,14 +62,14 @@ array set stage {
     IV2             {0.95    0.45     2          0.15}
     IV0             {0.95    0.55     2          0.15}
     IV3             {0.95    0.55     2          0.15}
-    SW              {0.45    0.42     1          0.15}
+    SW              {0.45    0.42     2          0.15}
     INV             {0.45    0.42     1          0.15}
 }
 set clamp_sizes {0.95 0.45}
 set cap_p {0.95 0.60}
 set cap_n {0.55 0.50}
 # Completion paths, alike on N1 and N2
-set completion_sizes {gate_p 0.45 gate_n 0.45 nor_p 0.45 nor_n 0.45 hold_p 0.95 hold_n 0.45}
+set completion_sizes {gate_p 0.45 gate_n 0.45 nor_p 0.45 nor_n 0.45 hold_p 0.45 hold_n 0.45}
 
 #-----------------------------------------------------------------------------
 # Helpers
@@ -192,25 +192,32 @@ proc tie_after {x} {
     return [expr {$keep_right + $reach}]
 }
 
-# CSI switch pair VP | input | node, its gate reached from the input column
-# along the channel through a poly contact set back from the VP column.
-# Returns {vp node gate}.
+# CSI switch pair of two fingers VP | input | node | input | VP, its gates
+# reached from the input column along the channel through a poly contact set
+# back from the VP column. Returns {vp node gate}.
 proc csi_switch {csi x input setback} {
     variable yp
     variable yn
     variable stage
+    variable y_rail_p
+    variable y_rail_n
     lassign $stage(SW) pw nw fingers l
-    lassign [strip pfet $pw $x $yp [list MPS$csi $l]] columns gates
-    strip nfet $nw $x $yn [list MNS$csi $l]
-    lassign $columns vp node
-    set gate [lindex $gates 0]
+    lassign [strip pfet $pw $x $yp [list MPS$csi $l MPS${csi}B $l]] columns gates
+    strip nfet $nw $x $yn [list MNS$csi $l MNS${csi}B $l]
+    lassign $columns vp node vp_far
     set contact [expr {$vp - $setback}]
-    rect poly [expr {$gate - 0.075}] 0.695 [expr {$gate + 0.075}] 1.995
+    foreach gate $gates {
+        rect poly [expr {$gate - 0.075}] 0.695 [expr {$gate + 0.075}] 1.995
+    }
     polycon $contact 1.0 h
-    rect poly $contact 0.925 [expr {$gate + 0.075}] 1.075
+    rect poly $contact 0.925 [expr {[lindex $gates 1] + 0.075}] 1.075
     rect locali $input 0.915 $contact 1.085
     rect locali [expr {$node - 0.085}] $yn [expr {$node + 0.085}] $yp
-    return [list $vp $node $gate]
+    mcon $vp_far $y_rail_p h
+    mcon $vp_far $y_rail_n h
+    rect metal1 $vp [expr {$y_rail_p - 0.115}] $vp_far [expr {$y_rail_p + 0.115}]
+    rect metal1 $vp [expr {$y_rail_n - 0.115}] $vp_far [expr {$y_rail_n + 0.115}]
+    return [list $vp $node [lindex $gates 0]]
 }
 
 # Wire of one layer along the points {x y x y ...}
@@ -337,8 +344,8 @@ proc half {k comp ib} {
     mcon $clamp $y_rail_p h
     mcon $clamp $y_rail_n h
 
-    # switch: VP | A1 | N, with A1 along the channel from the driver to a
-    # poly contact before the switch
+    # switch: VP | A1 | N | A1 | VP, with A1 along the channel from the
+    # driver to a poly contact before the switch
     lassign [csi_switch $k [expr {[lindex $columns end] + $gap}] $a1 0.28] vp node
     mcon $node $y_n1 h
     rect metal1 $far [expr {$y_n1 - 0.07}] $node [expr {$y_n1 + 0.07}]
