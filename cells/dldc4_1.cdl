@@ -62,8 +62,8 @@ MMNS1 N1 A1 VN1 VGND nfet_01v8 m=2 w=0.42 l=0.15
 MMPS2 N2 C1 VP2 VPWR pfet_01v8_hvt m=2 w=0.45 l=0.15
 MMNS2 N2 C1 VN2 VGND nfet_01v8 m=2 w=0.42 l=0.15
 * Shunt capacitors on N1 and N2, one of each kind so that one is in inversion
-* at the start of either edge. Range: the PMOS length sets code 0 to 0.93 ns
-* and code 14 to 5.7 ns at tt on the schematic; a larger capacitor lets the
+* at the start of either edge. Range: the PMOS length sets code 0 to 0.85 ns
+* and code 14 to 6.3 ns at tt on the schematic; a larger capacitor lets the
 * charge in the channels of the long sources, shared into the node when a
 * switch closes, move the delay less, but code 0 passes 1.0 ns
 MMCN1 VGND N1 VGND VGND nfet_01v8 m=1 w=0.55 l=0.50

@@ -114,14 +114,16 @@ not exist yet says so, and its item stands in ``signoff/pending``.
        holds offset the load of B1 (section 6, row 5). The sweep bench gave
        ``dldc4_1_rf`` 2.05% at tt and 3.73% at ss (code 14) on the first layout
        (commit a59e8df). With the code pin bank and its VP1 branch it gives 1.45% at
-       tt and 1.20% at ss (commit e1e97fe), and the row passes.
+       tt and 1.20% at ss (commit e1e97fe). The mirrored halves, with equal holds and
+       the trim of IV1 (section 8), give 1.54% at tt and 1.42% at ss (commit 6eac2cb),
+       and ``benches/balance.tcl`` holds the schematic to 1.5% at every code.
    * - 11
      - With the platform's placement density the pipeline stops in global placement, and
        resizing can end below 65% utilisation.
      - medium
      - ``CORE_UTILIZATION`` 68 and ``PLACE_DENSITY`` about 0.75, then ``DIE_AREA``
        and ``CORE_AREA`` from the synthesised area at 68% (section 7, finding 14).
-     - ``make block`` gives a utilisation of 78.57% at commit 93e533f
+     - ``make block`` gives a utilisation of 78.57% at commit 6eac2cb
        (``benches/block.tcl``). signoff voids the bench's figure because it reads no
        netlist, so ``tests/block.test`` (block-spec-1) holds it to the row, which
        stands in ``signoff/pending`` as a tool item. The core's sizing is worked by
@@ -355,9 +357,11 @@ findings are listed below.
      - The extracted code 0 is 1.55 ns at tt, against 0.99 ns on the schematic, because
        junction and wiring capacitance load N1, N2 and the virtual rails. The PMOS
        sources at 0.45 um and the minimum switches set the current.
-     - Not fixed. The specification's ``dldc4_1_fast`` row stands in
-       ``signoff/pending`` for the halves issue.
-     - The sweep bench of ``signoff run`` (``tpd_min_ns`` = 1.552 ns at tt).
+     - Not fixed. The mirrored halves and switches of two fingers bring it to 1.44 ns
+       (section 8), and the specification's ``dldc4_1_fast`` row stands in
+       ``signoff/pending``.
+     - The sweep bench of ``signoff run`` (``tpd_min_ns`` = 1.552 ns at tt, 1.437 ns
+       at commit 6eac2cb).
    * - 4
      - With the completion paths alone the next edge at code 14 came 2.83% early at tt
        and 2.52% at ss (fall-first). The switch that opens leaves charge on its virtual
@@ -367,7 +371,9 @@ findings are listed below.
        still coupled into VP1 (2.07 fF) after its clamp let go, so the VP1 and VN1
        lines keep to the supply side of their contacts and VP2 sits lower. The figure
        fell to 1.00% at tt and 1.73% at ss, and is 1.02% and 1.47% with the code pin
-       bank (commit e1e97fe).
+       bank (commit e1e97fe). With the mirrored halves VP1 and VP2 couple by 1.92 fF
+       again, and the figure is 0.61% at tt and 1.22% at ss with switches of two
+       fingers (commit 6eac2cb, section 8).
      - ``signoff run`` (row ``dldc4_1_settle``).
    * - 5
      - The net that crosses the sources from the left to the right half couples into
@@ -382,8 +388,9 @@ findings are listed below.
      - The sweep bench of ``signoff run`` (``rf_mismatch_pct`` 2.05% at tt and 3.73%
        at ss at commit a59e8df). The code pin bank (section 7, finding 18) moved B1
        and the rails, and at commit e1e97fe the row ``dldc4_1_rf`` passes with 1.45%
-       and 1.20%. With the mirrored halves of commit 93e533f it passes with 2.26% and
-       1.59%, and ``dldc4_1_vsdr_rf`` with 1.26% at tt and 3.92% at ss.
+       and 1.20%. The mirrored halves (section 8) draw both halves alike, with equal
+       holds, and at commit 6eac2cb the row passes with 1.54% and 1.42%, and
+       ``dldc4_1_vsdr_rf`` with 1.42% at tt and 4.14% at ss.
 
 The trade-off between the fast row and the order on the draft schematic is listed in
 the following table. The draft fed the completion gates from A and B1 directly and had
@@ -502,7 +509,8 @@ holds its GDS to DRC and LVS.
        ``make block`` runs.
      - dldc4_1 was redrawn with its code pins in a bank between the PMOS and the NMOS
        sources, so no cell met1 but the rails comes within 0.285 um in x of a pin
-       track. The cell grew from 56.58 to 92.92 um.
+       track. The cell grew from 56.58 to 92.92 um, and the mirrored halves of the
+       halves review keep the rule at 71.76 um.
      - ``make block``: 0 violations after 4 iterations, and every dolay pin of the
        routed block has the same on-grid points as the pins bench for its master and
        orientation (``block/access.tcl``, block-access-1 to 6). ``routed`` passes DRC
@@ -610,3 +618,94 @@ while IV1 and the clamps of CSI1 switch on the sharp edge of A.
        of IV0 at ss and vnear; at 0.45 um the least distance is 1.7%.
      - ``tclsh benches/decoders.tcl dldc4_1`` (``tests/halves.test``, decoders-9 runs
        it; decoders-1 to 8 judge canned runs).
+
+The layout was then redrawn as two mirror-image halves (README section 4), and the
+attempts on the fast row were measured on the netlist that ``signoff extract`` writes,
+with ``dolay::sweep`` at tt and ss and ``benches/settle.tcl`` on the same netlist, on
+copies of the named commits with the change applied in both the recipe and the CDL
+(not committed). They are listed in the following table: code 0 at tt, the least step
+between the single-bit codes 0, 1, 2, 4 and 8 (always from code 1 to 2), the settle
+figure, the rise and fall mismatch and the VSDR mismatch, each at tt and ss, and the
+width. The specification's rows allow 1.0 ns, a positive order, 2%, 3% and 5%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 11 11 11 11 13
+
+   * - Layout and change
+     - Code 0 (ns)
+     - Step 1 to 2 (ps)
+     - Settle (%)
+     - rf (%)
+     - VSDR rf (%)
+     - Width (um)
+   * - Code pin bank with the equal halves of the schematic (b16fabc)
+     - 1.542
+     - +9.4, +27.1
+     - 1.17, 1.66
+     - 2.81, 2.65
+     - 7.04, 5.92
+     - 94.30
+   * - Mirrored halves, minimum switches and holds (f5e4d90)
+     - 1.582
+     - +13.1, +33.0
+     - 1.51, 2.35
+     - 2.26, 1.59
+     - 1.26, 3.92
+     - 71.76
+   * - Mirrored, PMOS holds 2 x 0.95 um (0280534)
+     - 1.653
+     - +17.2, +40.5
+     - 0.73, 1.39
+     - 2.73, 1.37
+     - 1.95, 3.88
+     - 71.76
+   * - As above, shunt capacitors 0.95/0.36 and 0.55/0.30 um
+     - 1.536
+     - +12.1, +32.1
+     - 0.82, 1.55
+     - 3.00, 1.47
+     - 1.88, 3.88
+     - 70.84
+   * - As 0280534, switches of two fingers
+     - 1.508
+     - +28.6, +57.9
+     - 0.11, 0.46
+     - 1.71, 1.20
+     - 1.99, 4.06
+     - 71.76
+   * - Switches of two fingers, minimum holds (drawn, 6eac2cb)
+     - 1.437
+     - +23.2, +48.1
+     - 0.61, 1.22
+     - 1.54, 1.42
+     - 1.42, 4.14
+     - 71.76
+   * - As 6eac2cb, shunt capacitors 0.95/0.36 and 0.55/0.30 um
+     - 1.341
+     - +18.1, +40.0
+     - 0.63, 1.29
+     - 1.54, 1.44
+     - 1.44, 4.19
+     - 70.84
+   * - As 0280534, switches of two fingers, shorter shunt capacitors
+     - 1.413
+     - +23.5, +49.7
+     - 0.12, 0.48
+     - 1.73, 1.24
+     - 2.00, 4.09
+     - 70.84
+
+Compact and equal virtual rails alone left code 0 at 1.58 ns and broke the settle row
+at ss. VP1 and VP2 run on neighbouring tracks over the sources and couple by 1.92 fF,
+and a rail whose node has just risen follows it up through its switch, so VP2 was
+still 0.24 V low 0.5 ns after X fell and lifted VP1 during the next rise. Larger PMOS
+holds recharged it sooner at a cost of 4.5% in code 0. Switches of two fingers do the
+same through the switch, give the sources more of the delay (a wider range and a step
+from code 1 to 2 twice as large) and bring code 0 down by 9%, so they were kept with
+the minimum holds. The plan keeps the switches at minimum size, and this is a departure
+from it. Shorter shunt capacitors take a further 7% from code 0 but shrink the recipe's
+output by two sites, and the copy then failed nwell.2a and hvi.5 at its right edge in
+``drc``, and with the holds of 2 x 0.95 um they put the rise and fall mismatch at
+3.00%, the limit of the rf row. None of the attempts comes within 30% of the 1.0 ns of the fast row, which
+stays open.

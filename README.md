@@ -40,24 +40,24 @@ a cell is built with:
 
 The cells drawn so far are listed in the following table. The widths and areas come
 from `make cells` and `signoff run signoff/dolay.toml`, dlcs1_1 at commit f4c71da and
-dldc4_1 at commit 93e533f.
+dldc4_1 at commit 6eac2cb.
 
 | Cell | Function | Width (um) | Area (um2) | Sign-off |
 |---|---|---|---|---|
 | dlcs1_1 | one current-starved inverter (CSI) on N1, shunt capacitors, completion path and a restoring inverter | 27.14 | 73.82 | drc, abutment, lvs, pex, lef, original, logic, dlcs1_1_settle, dlcs1_1_near, dlcs1_1_order |
-| dldc4_1 | two CSIs in series (N1 and N2), each with shunt capacitors, completion path and virtual rail clamps, own well ties | 71.76 | 195.19 | drc, abutment, lvs, pex, lef, original, logic, dldc4_1_settle, dldc4_1_slow, dldc4_1_range, dldc4_1_near, dldc4_1_order |
+| dldc4_1 | two CSIs in series (N1 and N2), each with shunt capacitors, completion path and virtual rail clamps, own well ties | 71.76 | 195.19 | drc, abutment, lvs, pex, lef, original, logic, dldc4_1_settle, dldc4_1_slow, dldc4_1_range, dldc4_1_rf, dldc4_1_vsdr_rf, dldc4_1_near, dldc4_1_order |
 
 The measured delay range of each drawn cell is listed in the following table, as the
 mean of rise and fall on the extracted cell with the study's driver and load (section
 12), from the sweep benches of `signoff run signoff/dolay.toml`, dlcs1_1 at commit
-a59e8df and dldc4_1 at commit 93e533f.
+a59e8df and dldc4_1 at commit 6eac2cb.
 
 | Cell | Corner | Fastest code (ns) | Slowest code (ns) | Slowest over fastest |
 |---|---|---|---|---|
 | dlcs1_1 | tt | 1.317 | 9.644 | 7.32 |
 | dlcs1_1 | ss | 2.279 | 16.191 | 7.11 |
-| dldc4_1 | tt | 1.582 | 7.153 | 4.52 |
-| dldc4_1 | ss | 2.761 | 12.994 | 4.71 |
+| dldc4_1 | tt | 1.437 | 8.188 | 5.70 |
+| dldc4_1 | ss | 2.497 | 14.354 | 5.75 |
 
 The pins of the programmable cells are listed in the following table.
 
@@ -92,7 +92,7 @@ inverters serve both. Its devices are listed in the following table.
 | PMOS sources | S3 to S0, per CSI | 0.45/0.60, 0.45/1.20, 0.45/2.40, 0.45/4.80 |
 | NMOS sources | SB3 to SB0, per CSI | 0.42/0.60, 0.42/1.20, 0.42/2.40, 0.42/4.80 |
 | Code inverters | SB = !S | P 0.45/0.15, N 0.42/0.15 |
-| CSI switches | A1 on CSI1, C1 on CSI2 | P 0.45/0.15, N 0.42/0.15 |
+| CSI switches | A1 on CSI1, C1 on CSI2 | P 2 x 0.45/0.15, N 2 x 0.42/0.15 |
 | IV1, IV2 | drivers of the switches | P 2 x 0.65/0.15 on IV1 (trim), 2 x 0.95/0.15 on IV2, N 0.45/0.15 |
 | IV0, IV3 | loads of N1 and N2 | P 2 x 0.95/0.15, N 0.55/0.15 |
 | Shunt capacitors | on N1 and on N2 | P 0.95/0.60, N 0.55/0.50 |
@@ -115,7 +115,8 @@ pins S3 and S1, their inverters and the sources of S3 and S1 for both CSIs. A ti
 in the middle of the cell parts it from the side of CSI2 (sources, inverters and pins of
 S0 and S2) and from the half of CSI2, which is drawn as the mirror image of the half of
 CSI1 with pin X in place of pin A. The IV1 strip is narrower than the IV2 strip by the
-trim, and the clamps have strips of their own in both halves.
+trim, and the clamps have strips of their own in both halves. Each switch has two
+fingers with the node in the middle and its virtual rails on both ends.
 
 Every PMOS source stands over the NMOS source of the same bit and length, and the two
 sources of a bit, one for each CSI, share a supply column. Each virtual rail therefore
@@ -135,18 +136,21 @@ and B1 below them, as N1, A1 and B1 pass pin A. No met1 of the cell but the VPWR
 VGND rails comes within 0.285 um in x of a pin track, so the router's via fits on every
 point of a strip. The wiring capacitance of the nets of the two halves, from
 `signoff extract`, is listed in the following table (the code pin bank at commit
-b16fabc, the mirrored halves at commit 93e533f).
+b16fabc, the mirrored halves at commit 6eac2cb).
 
 | Net | Pin bank (fF) | Mirrored (fF) | Net | Pin bank (fF) | Mirrored (fF) |
 |---|---|---|---|---|---|
-| VP1 | 10.10 | 7.56 | VP2 | 10.55 | 7.39 |
-| VN1 | 15.15 | 7.56 | VN2 | 5.43 | 7.55 |
-| N1 | 5.01 | 5.13 | N2 | 4.29 | 5.14 |
-| A1 | 3.09 | 3.18 | C1 | 1.30 | 3.16 |
+| VP1 | 10.10 | 7.66 | VP2 | 10.55 | 7.49 |
+| VN1 | 15.15 | 7.66 | VN2 | 5.43 | 7.64 |
+| N1 | 5.01 | 5.19 | N2 | 4.29 | 5.20 |
+| A1 | 3.09 | 3.39 | C1 | 1.30 | 3.38 |
 
-B1 runs from IV0 across both sides to IV2 and the CSI2 clamps and carries 11.12 fF
-(14.65 fF with the pin bank). The cell carries seven tie columns, with left edges at
-6.44, 16.10, 26.22, 32.66, 44.16, 55.20 and 64.86 um.
+B1 runs from IV0 across both sides to IV2 and the CSI2 clamps and carries 11.13 fF
+(14.65 fF with the pin bank). It is the one net that the halves do not share alike,
+and it couples into VN2 and VP2 by 2.12 and 1.42 fF against 0.41 and 0.36 fF into VN1
+and VP1. VP1 and VP2 couple by 1.92 fF, and VN1 and VN2 by 1.94 fF. The cell carries
+seven tie columns, with left edges at 6.44, 16.10, 26.22, 32.66, 44.16, 55.20 and
+64.86 um.
 
 The schematic was sized with the schematic bench (section 6) before layout, against
 the targets of the specification's dldc4_1_fast and dldc4_1_slow rows at tt. The
@@ -154,7 +158,7 @@ extracted cell is slower, because the schematic has no wiring and no junction
 capacitance. The delays of both, from the schematic bench and from the settle bench on
 the netlist that `signoff extract` writes, are listed in the following table (commit
 f4c71da), with those of the extracted cell after the code pin bank (settle bench of
-`signoff run`, commit e1e97fe) and with the mirrored halves (commit 93e533f).
+`signoff run`, commit e1e97fe) and with the mirrored halves (commit 6eac2cb).
 
 | Netlist | Corner | Code 0 rise/fall (ns) | Code 7 rise/fall (ns) | Code 14 rise/fall (ns) | Slowest over fastest |
 |---|---|---|---|---|---|
@@ -164,17 +168,19 @@ f4c71da), with those of the extracted cell after the code pin bank (settle bench
 | extracted | ss | 2.737/2.696 | 3.872/3.859 | 13.521/14.035 | 5.07 |
 | extracted, pin bank | tt | 1.602/1.579 | 2.242/2.233 | 6.927/6.921 | 4.35 |
 | extracted, pin bank | ss | 2.801/2.768 | 3.915/3.917 | 12.652/12.660 | 4.54 |
-| extracted, mirrored | tt | 1.595/1.568 | 2.246/2.233 | 7.234/7.072 | 4.52 |
-| extracted, mirrored | ss | 2.783/2.739 | 3.906/3.895 | 13.018/12.970 | 4.71 |
+| extracted, mirrored | tt | 1.448/1.426 | 2.153/2.145 | 8.235/8.142 | 5.70 |
+| extracted, mirrored | ss | 2.515/2.480 | 3.695/3.688 | 14.325/14.382 | 5.75 |
 
-The extracted code 0 is 1.58 ns at tt, over the 1.0 ns of the specification's
+The extracted code 0 is 1.44 ns at tt, over the 1.0 ns of the specification's
 dldc4_1_fast row, and the sweep bench measures it so (section 12). The PMOS sources at
-0.45 um, the minimum switches and the junction and wiring capacitance of N1, N2, B1 and
-the virtual rails set that delay. On the extracted cell the single-bit steps are ordered
-S3 > S2 > S1 > S0 > 0 at tt and ss, and the steps from code 3 to 4 and from 7 to 8
-lower the delay, at tt also the step from 11 to 12. Rise and fall lie within 2.26% of
-each other at every code at tt and within 1.59% at ss, and their VSDRs within 1.26% at
-tt and 3.92% at ss (11.81% and 9.55% with the code pin bank).
+0.45 um and the junction and wiring capacitance of N1, N2, B1 and the virtual rails set
+that delay, and the attempts to lower it are compared in `doc/design_review.rst`,
+section 8. On the extracted cell the single-bit steps are ordered S3 > S2 > S1 > S0 > 0
+at tt and ss, with code 2 at least 23 ps over code 1, and the steps from code 3 to 4 and
+from 7 to 8 lower the delay. Rise and fall lie within 1.54% of each other at every code
+at tt and within 1.42% at ss, and their VSDRs within 1.42% at tt and 4.14% at ss
+(11.81% and 9.55% with the code pin bank). At ss the rise has the larger VSDR at every
+code, by 2.6 to 4.1%, against at most 0.95% on the schematic.
 
 Two planted faults change the layout recipe alone, and `lvs` catches both. Two more
 change layout and schematic alike and are caught by the sweep (section 12).
@@ -221,25 +227,20 @@ figure to at most 2% at tt and ss:
     tclsh benches/settle.tcl dlcs1_1
 
 The bench gave the figures below (`signoff run signoff/dolay.toml`, dlcs1_1 at commit
-ec92e34, dldc4_1 at commit 93e533f with its mirrored halves).
+ec92e34, dldc4_1 at commit 6eac2cb with its mirrored halves).
 
 | Cell | Corner | settle_short_pct | Worst code and order | Code 0 rise/fall (ns) | Code 7 rise/fall (ns) | Code 14 rise/fall (ns) |
 |---|---|---|---|---|---|---|
 | dlcs1_1 | tt | 0.099 | 8, fall-first | 0.717/1.917 | 0.986/2.963 | 3.526/15.761 |
 | dlcs1_1 | ss | 0.156 | 8, fall-first | 1.260/3.297 | 1.769/4.970 | 6.334/26.048 |
-| dldc4_1 | tt | 1.512 | 14, fall-first | 1.595/1.568 | 2.246/2.233 | 7.234/7.072 |
-| dldc4_1 | ss | 2.351 | 14, fall-first | 2.783/2.739 | 3.906/3.895 | 13.018/12.970 |
+| dldc4_1 | tt | 0.606 | 14, fall-first | 1.448/1.426 | 2.153/2.145 | 8.235/8.142 |
+| dldc4_1 | ss | 1.218 | 14, fall-first | 2.515/2.480 | 3.695/3.688 | 14.325/14.382 |
 
-dldc4_1 misses the settle row at ss. Its next rise at code 14 comes 2.35% early, against
-1.47% with the code pin bank and the earlier holds, and 1.66% with the code pin bank and
-the equal holds of the present schematic. VP1 and VP2 run on neighbouring tracks over
-the sources and couple by 1.92 fF, so VP2, still recovering from the previous edge,
-lifts VP1 once its clamp lets go. With that coupling moved to ground in the extracted
-netlist the figure is 0.77%. A trial layout with VP2 one track lower (0.92 fF of
-coupling) gave 1.03%, but rise and fall then lay 7.86% apart at tt and 4.71% at ss,
-against the 3% of the rf row. The coupling of the P rails speeds the rise, and that of
-the N rails (1.93 fF) the fall, so the two pairs of rails have to part alike, and the
-stacked sides leave one channel track short of that.
+A virtual rail follows its node through the switch while the node rises, and its clamp
+only takes over once the switch opens. With single switch fingers, VP2 was still 0.24 V
+low 0.5 ns after X fell at code 14 and, coupled to VP1 by 1.92 fF, lifted VP1 during
+the next rise, which came 2.35% early at ss. Switches of two fingers recharge the rail
+sooner through the node and its hold (`doc/design_review.rst`, section 8).
 
 The fault `weak_hold_gate` (`tests/faults/weak_hold_gate.patch`) draws the NMOS of the
 A inverter and of the G decoder at 0.42 um in both layout and schematic. drc and lvs
@@ -277,19 +278,19 @@ imbalance.
 | nonmono_steps, falling_steps | steps to the next code whose delay falls | reported | tt, ss |
 
 The sized dldc4_1 schematic gave the figures in the following table
-(`tclsh benches/schematic.tcl dldc4_1` at commit 0da1f93).
+(`tclsh benches/schematic.tcl dldc4_1` at commit 6eac2cb).
 
 | Corner | Code 0 rise/fall (ns) | rf_code0_pct | Code 14 (ns) | range_ratio | weight_order | Falling steps |
 |---|---|---|---|---|---|---|
-| tt | 0.933/0.927 | 0.70 | 5.730 | 6.16 | 0 | 1-2, 3-4, 7-8, 11-12 |
-| ss | 1.602/1.597 | 0.28 | 9.770 | 6.11 | 1 | 3-4, 7-8 |
+| tt | 0.851/0.847 | 0.50 | 6.316 | 7.44 | 1 | 3-4, 7-8 |
+| ss | 1.454/1.452 | 0.08 | 10.598 | 7.29 | 1 | 3-4, 7-8 |
 
-Every target passes, and the fastest code lies 7% under its limit. Charge held in the
+Every target passes, and the fastest code lies 15% under its limit. Charge held in the
 channels of the long sources reaches N1 and N2 when a switch closes and shortens the
-codes with more source channel on. On the schematic at tt code 2 is 0.4 ps faster than
-code 1, so the single-bit order fails there by a hair, and only a larger shunt
-capacitor or larger holds widen that margin, at the cost of the
-fastest delay. `doc/design_review.rst`, section 6, gives the trade-off.
+codes with more source channel on. With the minimum switches of the earlier schematic
+code 2 came 0.4 ps under code 1 at tt, and the switches of two fingers give the sources
+more of the delay, so code 2 now lies 8 ps over code 1. `doc/design_review.rst`,
+sections 6 and 8, gives the trade-offs.
 
 The series cells are also sized for balance at vnear before layout. The balance bench
 runs the schematic through the code sweep deck of section 12 at each corner's supply
@@ -301,27 +302,27 @@ specification's rf and vsdr_rf rows:
 
 It prints a table per corner and a PASS or FAIL line per limit and corner that names the
 worst code, and exits non-zero when one fails. The dldc4_1 schematic gave the figures in
-the following table (`tclsh benches/balance.tcl dldc4_1` at commit 0da1f93, about four
-minutes on one core). The worst codes are 12 at tt (0.95% and 0.51%) and 11 and 0 at ss
-(0.50% and 0.81%).
+the following table (`tclsh benches/balance.tcl dldc4_1` at commit 6eac2cb, about four
+minutes on one core). The worst code is 14 at tt (1.06% and 0.70%) and at ss for rise and
+fall (0.57%), and 0 at ss for the VSDRs (0.95%).
 
 | Code | tt rise/fall (ns) | tt VSDR rise/fall | tt rf, VSDR (%) | ss rise/fall (ns) | ss VSDR rise/fall | ss rf, VSDR (%) |
 |---|---|---|---|---|---|---|
-| 0 | 0.9331/0.9266 | 29.442/29.345 | 0.70, 0.33 | 1.6016/1.5971 | 8.826/8.755 | 0.28, 0.81 |
-| 1 | 1.0226/1.0157 | 28.848/28.758 | 0.67, 0.31 | 1.7469/1.7417 | 8.695/8.630 | 0.30, 0.75 |
-| 2 | 1.0224/1.0151 | 30.418/30.347 | 0.71, 0.23 | 1.7533/1.7479 | 9.059/8.995 | 0.31, 0.71 |
-| 3 | 1.1282/1.1203 | 29.462/29.399 | 0.70, 0.21 | 1.9206/1.9139 | 8.889/8.831 | 0.35, 0.64 |
-| 4 | 1.0685/1.0601 | 32.731/32.702 | 0.78, 0.09 | 1.8442/1.8379 | 9.447/9.390 | 0.34, 0.60 |
-| 5 | 1.2211/1.2119 | 31.126/31.099 | 0.75, 0.09 | 2.0876/2.0798 | 9.178/9.129 | 0.37, 0.54 |
-| 6 | 1.2396/1.2298 | 33.198/33.200 | 0.79, 0.01 | 2.1263/2.1184 | 9.728/9.681 | 0.37, 0.48 |
-| 7 | 1.4310/1.4196 | 31.326/31.338 | 0.79, 0.04 | 2.4258/2.4153 | 9.430/9.392 | 0.43, 0.40 |
-| 8 | 1.2516/1.2404 | 46.553/46.667 | 0.90, 0.24 | 2.2071/2.1986 | 11.073/11.032 | 0.39, 0.37 |
-| 9 | 1.5654/1.5526 | 43.134/43.219 | 0.82, 0.20 | 2.7263/2.7152 | 10.549/10.515 | 0.41, 0.32 |
-| 10 | 1.6344/1.6202 | 49.125/49.283 | 0.87, 0.32 | 2.8569/2.8459 | 11.762/11.732 | 0.39, 0.25 |
-| 11 | 2.1764/2.1572 | 44.624/44.782 | 0.89, 0.35 | 3.7416/3.7230 | 11.074/11.060 | 0.50, 0.13 |
-| 12 | 2.1276/2.1076 | 60.612/60.923 | 0.94, 0.51 | 3.7690/3.7556 | 13.037/13.022 | 0.35, 0.12 |
-| 13 | 3.5732/3.5402 | 51.279/51.541 | 0.93, 0.51 | 6.2172/6.1886 | 11.427/11.428 | 0.46, 0.01 |
-| 14 | 5.7534/5.7070 | 68.328/68.647 | 0.81, 0.47 | 9.7850/9.7554 | 14.972/14.980 | 0.30, 0.05 |
+| 0 | 0.8510/0.8468 | 33.776/33.618 | 0.50, 0.47 | 1.4535/1.4523 | 9.632/9.541 | 0.08, 0.95 |
+| 1 | 0.9442/0.9396 | 32.087/31.940 | 0.48, 0.46 | 1.5993/1.5974 | 9.326/9.244 | 0.12, 0.89 |
+| 2 | 0.9525/0.9473 | 33.780/33.660 | 0.55, 0.36 | 1.6184/1.6161 | 9.765/9.685 | 0.14, 0.82 |
+| 3 | 1.0507/1.0450 | 32.401/32.291 | 0.54, 0.34 | 1.7727/1.7695 | 9.504/9.431 | 0.18, 0.77 |
+| 4 | 1.0157/1.0093 | 35.899/35.830 | 0.64, 0.19 | 1.7332/1.7296 | 10.158/10.088 | 0.20, 0.69 |
+| 5 | 1.1617/1.1545 | 33.596/33.536 | 0.63, 0.18 | 1.9630/1.9581 | 9.738/9.678 | 0.25, 0.62 |
+| 6 | 1.2017/1.1935 | 35.358/35.335 | 0.69, 0.07 | 2.0307/2.0252 | 10.300/10.244 | 0.28, 0.54 |
+| 7 | 1.3706/1.3613 | 33.532/33.515 | 0.68, 0.05 | 2.2990/2.2917 | 9.976/9.928 | 0.32, 0.48 |
+| 8 | 1.2610/1.2510 | 48.599/48.680 | 0.80, 0.17 | 2.1852/2.1782 | 11.680/11.631 | 0.32, 0.42 |
+| 9 | 1.5635/1.5516 | 44.524/44.596 | 0.76, 0.16 | 2.6810/2.6712 | 10.950/10.914 | 0.37, 0.34 |
+| 10 | 1.6877/1.6737 | 49.402/49.548 | 0.84, 0.30 | 2.8896/2.8785 | 12.076/12.046 | 0.38, 0.25 |
+| 11 | 2.1720/2.1541 | 45.923/46.068 | 0.83, 0.31 | 3.6919/3.6756 | 11.433/11.414 | 0.44, 0.16 |
+| 12 | 2.3323/2.3099 | 57.915/58.219 | 0.97, 0.52 | 4.0332/4.0155 | 12.917/12.909 | 0.44, 0.06 |
+| 13 | 3.7087/3.6733 | 50.862/51.144 | 0.96, 0.55 | 6.3890/6.3569 | 11.444/11.450 | 0.50, 0.05 |
+| 14 | 6.3500/6.2828 | 64.082/64.532 | 1.06, 0.70 | 10.6281/10.5680 | 14.431/14.468 | 0.57, 0.25 |
 
 The completion decoders of a series cell must switch on one side of the threshold of
 the inverter that reads the node at both supplies, so that a hold that speeds an edge at
@@ -334,7 +335,8 @@ NAND that drives G and the NOR that drives H cross half the supply:
 On dldc4_1 every decoder of N1 and N2 switches below IV0 or IV3, the NAND at 43.6% and
 46.1% of the supply against 46.4% and 47.8% at tt (1.8 V and 1.0 V), 45.0% and 47.4%
 against 48.1% and 50.2% at ss, and the NOR at 42.5%, 46.1%, 44.3% and 47.4%
-(commit 0da1f93).
+(commit 0da1f93, and the same at 6eac2cb, whose holds and switches leave the decoders
+unchanged).
 
 ## 7. Pins
 
@@ -403,6 +405,12 @@ The ss model of `sky130_fd_pr__pfet_01v8_hvt` stops ngspice with "Pclm is not po
 at W 0.42 um for L 0.45 to 0.60 um, which would abort every ss run of the cell. The test
 `tests/models.test` runs `op` on every device size a drawn cell uses at tt and ss, and
 shows the failing size.
+
+The CSI switches of dldc4_1 have two minimum fingers each, where the plan keeps them at
+minimum size. With single fingers the extracted cell missed the settle row at ss (2.35%
+at code 14), and the two fingers also lowered code 0 from 1.58 to 1.44 ns and doubled
+the order margin between codes 1 and 2 (`doc/design_review.rst`, section 8). The
+sources still set the current at every code.
 
 ## 10. Well ties
 
@@ -560,32 +568,31 @@ step is 7 to 8. The four sweep benches took 6.0 core-minutes together in the CI 
 two cores (`taskset -c 0,1 bash .ci/run`, commit a59e8df), against 20 in the budget.
 
 The figures of dldc4_1 are listed in the following table, from the sweep bench of
-`signoff run` at commit a59e8df, before the code pin bank, and at commit e1e97fe, after
-it.
+`signoff run` at commit a59e8df (first layout), e1e97fe (code pin bank) and 6eac2cb
+(mirrored halves, switches of two fingers).
 
-| Figure | tt a59e8df | tt e1e97fe | ss a59e8df | ss e1e97fe |
-|---|---|---|---|---|
-| tpd_min_ns | 1.5517 | 1.5902 | 2.7164 | 2.7847 |
-| tpd_max_ns | 7.6429 | 6.9243 | 13.778 | 12.656 |
-| range_ratio | 4.9255 | 4.3544 | 5.0721 | 4.5448 |
-| rf_mismatch_pct | 2.0513 | 1.4508 | 3.7265 | 1.1980 |
-| vsdr_rf_mismatch_pct | 7.3848 | 11.810 | 8.9887 | 9.5537 |
-| margin_worst_pct | 167.45 | 179.23 | 91.063 | 92.720 |
-| margin_avg_pct | 103.83 | 112.31 | 62.667 | 64.194 |
-| nonmono_steps | 2 | 3 | 2 | 2 |
-| weight_order | 1 | 1 | 1 | 1 |
-| near_ok | 1 | 1 | 1 | 1 |
-| idle_nw | 0.1200 | 0.1200 | 0.1139 | 0.1139 |
-| ept_fj | 180.88 | 195.39 | 141.06 | 152.43 |
+| Figure | tt a59e8df | tt e1e97fe | tt 6eac2cb | ss a59e8df | ss e1e97fe | ss 6eac2cb |
+|---|---|---|---|---|---|---|
+| tpd_min_ns | 1.5517 | 1.5902 | 1.4371 | 2.7164 | 2.7847 | 2.4972 |
+| tpd_max_ns | 7.6429 | 6.9243 | 8.1882 | 13.778 | 12.656 | 14.354 |
+| range_ratio | 4.9255 | 4.3544 | 5.6977 | 5.0721 | 4.5448 | 5.7479 |
+| rf_mismatch_pct | 2.0513 | 1.4508 | 1.5364 | 3.7265 | 1.1980 | 1.4176 |
+| vsdr_rf_mismatch_pct | 7.3848 | 11.810 | 1.4212 | 8.9887 | 9.5537 | 4.1380 |
+| margin_worst_pct | 167.45 | 179.23 | 113.83 | 91.063 | 92.720 | 66.493 |
+| margin_avg_pct | 103.83 | 112.31 | 69.808 | 62.667 | 64.194 | 44.162 |
+| nonmono_steps | 2 | 3 | 2 | 2 | 2 | 2 |
+| weight_order | 1 | 1 | 1 | 1 | 1 | 1 |
+| near_ok | 1 | 1 | 1 | 1 | 1 | 1 |
+| idle_nw | 0.1200 | 0.1200 | 0.1323 | 0.1139 | 0.1139 | 0.1180 |
+| ept_fj | 180.88 | 195.39 | 197.59 | 141.06 | 152.43 | 153.78 |
 
-The code pin bank parts the PMOS and NMOS sources, so VN1 and VP2 cross the far source
-strip and B1 the whole cell, and the fastest code is 2.5% slower at tt and ss. The
-extra charge that the long rails share into N1 and N2 shortens the long codes, which
-lowers the range. The VP1 branch sets rise and fall equal at the nominal supply, but at
-vnear the PMOS rails weigh more than the NMOS rails, so the VSDRs lie 7.0 to 11.8% apart
-at tt and 5.4 to 9.6% apart at ss. dldc4_1 falls from 3 to 4 and from 7 to 8 at tt and
-ss, and from 11 to 12 at tt. The single-bit order holds by 13 ps between codes 1 and 2
-at tt and 34 ps at ss. The fastest code and the VSDR mismatch of dldc4_1 stand in
+The code pin bank parted the PMOS and NMOS sources, so that the rails of the rising
+edge of X were short and those of the falling edge long, and the VSDRs lay up to 11.8%
+apart. The mirrored halves give each CSI the same rails, and the switches of two
+fingers give the sources a larger share of the delay, which widens the range and the
+order. The sweep bench now prints the VSDR of both edges at every code. dldc4_1 falls
+from 3 to 4 and from 7 to 8 at tt and ss, and the single-bit order holds by 23 ps
+between codes 1 and 2 at tt and 48 ps at ss. The fastest code stands in
 `signoff/pending`.
 
 The sweep is held to decks of its own in `tests/sweep.test`, as listed in the following
