@@ -675,7 +675,7 @@ kit's KLayout deck, and to LVS. Magic's full rules hold the latch-up rules LU.2 
 LU.3, which judge the tap reach, so the block writes no verdict of its own on it. A
 probe block with no taps at all failed `routed` with 1,500 LU.2 and 1,631 LU.3 markers.
 
-The block's figures from `make block` at commit 93e533f are listed in the following
+The block's figures from `make block` at commits 93e533f and 6eac2cb, which gave the same, are listed in the following
 table, with the wall time of the same target at commit 683ea94 on two cores. The utilisation includes the 4 taps that the block's own step added, 2 beside
 each dldc4_1, and the port buffers that the flow inserts.
 
