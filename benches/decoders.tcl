@@ -28,10 +28,7 @@ set status [catch {
 
     set verdicts {}
     dict for {corner setting} $dolay::sweep::corners {
-        set header [file join $folder $corner.spice]
-        set handle [open $header w]
-        puts -nonewline $handle [dolay::sweep::header $corner [dict get $setting temp]]
-        close $handle
+        set header [dolay::sweep::header_file $folder $corner]
 
         set levels [list nom [dict get $setting vdd] near $dolay::sweep::near]
         set deck   [dolay::sweep::decoder_deck "$cell decoder thresholds at $corner" \

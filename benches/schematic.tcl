@@ -39,8 +39,7 @@ set status [catch {
     dict for {corner setting} $dolay::sweep::corners {
         set vdd    [dict get $setting vdd]
         set temp   [dict get $setting temp]
-        set header [file join $folder $corner.spice]
-        write $header [dolay::sweep::header $corner $temp]
+        set header [dolay::sweep::header_file $folder $corner]
         set deck [dolay::sweep::deck "$cell schematic delay at $corner" $header $netlist \
                       $cell $vdd $codes [dolay::sweep::edges $vdd] \
                       [dolay::sweep::delay_body $vdd]]

@@ -42,46 +42,12 @@ proc dolay::models::statements {cdl} {
     return $statements
 }
 
+# Distinct {model w l} of the MOS devices of a CDL file, sorted
 proc dolay::models::sizes {cdl} {
-    set statements [statements $cdl]
-
-    # MOS devices
     set found {}
-    foreach statement $statements {
-        lassign $statement number line
-        if {![string match -nocase m* $line]} {
-            continue
-        }
-        regsub -all {\s*=\s*} $line = line
-        set words [regexp -all -inline {\S+} $line]
-        set name [lindex $words 0]
-        set model [lindex $words 5]
-        if {$model eq "" || [string match *=* $model]} {
-            error "dolay: $cdl line $number: device $name has no model"
-        }
-        set size [dict create]
-        foreach word [lrange $words 6 end] {
-            if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
-                dict set size [string tolower $key] $value
-            }
-        }
-        set triple [list $model]
-        foreach key {w l} {
-            if {![dict exists $size $key]} {
-                error "dolay: $cdl line $number: device $name has no $key"
-            }
-            set value [dict get $size $key]
-            if {![string is double -strict $value] || $value <= 0} {
-                error "dolay: $cdl line $number: device $name has $key '$value', not a positive number"
-            }
-            lappend triple [expr {double($value)}]
-        }
-        lappend found $triple
+    dict for {name device} [devices $cdl] {
+        lappend found [list [dict get $device model] [dict get $device w] [dict get $device l]]
     }
-    if {[llength $found] == 0} {
-        error "dolay: CDL file $cdl holds no MOS devices"
-    }
-
     set found [lsort -unique $found]
     set found [lsort -real -index 2 $found]
     set found [lsort -real -index 1 $found]
@@ -101,7 +67,7 @@ proc dolay::models::devices {cdl} {
         set words [regexp -all -inline {\S+} $line]
         lassign $words name drain gate source bulk model
         if {[llength $words] < 6 || [string match *=* [join [lrange $words 1 5]]]} {
-            error "dolay: $cdl line $number: device $name does not give four nodes and a model"
+            error "dolay: $cdl line $number: device $name has no model"
         }
         if {[dict exists $devices $name]} {
             error "dolay: $cdl line $number: device $name appears twice"

@@ -255,6 +255,16 @@ proc dolay::sweep::header {corner temp} {
     return ".lib [library] $corner\n.temp $temp\n"
 }
 
+# Header of a corner written to folder/CORNER.spice; returns its path
+proc dolay::sweep::header_file {folder corner} {
+    variable corners
+    set path [file join $folder $corner.spice]
+    set handle [open $path w]
+    puts -nonewline $handle [header $corner [dict get $corners $corner temp]]
+    close $handle
+    return $path
+}
+
 # Lines that set the code sources to the bits of $code at a supply level
 proc dolay::sweep::code_levels {bits level} {
     set lines {}
@@ -1748,10 +1758,7 @@ proc dolay::sweep {cell args} {
         if {"near" in $supplies} {
             dict set levels near $sweep::near
         }
-        set header [file join $folder $corner.spice]
-        set handle [open $header w]
-        puts -nonewline $handle [sweep::header $corner [dict get $corners $corner temp]]
-        close $handle
+        set header [sweep::header_file $folder $corner]
 
         set rows [sweep::measure $cell $corner $header $netlist $codes $levels $folder]
         set rows [sweep::csv_read [sweep::csv_write [file join $folder $corner.csv] $rows]]

@@ -191,7 +191,7 @@ test sources-7 {a bit without its NMOS source fails} -body {
 
 test sources-8 {a garbled CDL fails} -body {
     dolay::models::sources [file join $cases no_model.cdl]
-} -returnCodes error -match glob -result {dolay: *no_model.cdl line 5: device MN1 does not give four nodes and a model}
+} -returnCodes error -match glob -result {dolay: *no_model.cdl line 5: device MN1 has no model}
 
 #-----------------------------------------------------------------------------
 # Worst code
