@@ -177,10 +177,14 @@ dldc4_1_fast row, and the sweep bench measures it so (section 12). The PMOS sour
 that delay, and the attempts to lower it are compared in `doc/design_review.rst`,
 section 8. On the extracted cell the single-bit steps are ordered S3 > S2 > S1 > S0 > 0
 at tt and ss, with code 2 at least 23 ps over code 1, and the steps from code 3 to 4 and
-from 7 to 8 lower the delay. Rise and fall lie within 1.54% of each other at every code
-at tt and within 1.42% at ss, and their VSDRs within 1.42% at tt and 4.14% at ss
-(11.81% and 9.55% with the code pin bank). At ss the rise has the larger VSDR at every
-code, by 2.6 to 4.1%, against at most 0.95% on the schematic.
+from 7 to 8 lower the delay. With the study's driver and load (section 12), rise and
+fall lie within 1.54% of each other at every code at tt and within 1.42% at ss, and
+their VSDRs within 1.42% at tt and 4.14% at ss (11.81% and 9.55% with the code pin
+bank). At ss the rise has the larger VSDR at every code, by 2.6 to 4.1%, against at most
+0.95% on the schematic. The IV1 trim sets this balance for four `inv_1` on X. With one
+`dlrtp_1` D pin and no wire on X, as in the block, rise and fall lie more than 3% apart
+at tt and ss and their VSDRs more than 5% apart. With sixteen `inv_1` on X, rise and
+fall lie more than 3% apart at tt and ss.
 
 Two planted faults change the layout recipe alone, and `lvs` catches both. Two more
 change layout and schematic alike and are caught by the sweep (section 12).
@@ -629,6 +633,9 @@ request covers the adder. The stages hold the cells listed in the following tabl
 | 2 | dldc4_1 | `code2` |
 | 3 | dlcs1_1, in place of dlcm4_1 until it is drawn | `code3` |
 | 4 | dlcs1_1 | `code4` |
+
+The dolay cell of each stage drives one `dlrtp_1` D pin, a lighter load than the
+study's, so the dldc4_1 balance of section 4 does not hold in the block.
 
 The block is built with:
 
